@@ -1,0 +1,104 @@
+loop gain by two injections at the sense wire, over load and ESR
+.include spice/ldo_reg.spice
+
+* SUPPLY AND REFERENCE
+vvin vin_src 0 {vdd}
+rvin vin_src vin 0.05
+vvref vref_src 0 {vref}
+rref vref_src vref {rref}
+
+* TEST PINS LOW, TESTER ON THE BUS
+vtm tm_src 0 0
+rtmfb tm_src tm_fb 1k
+rtmout tm_src tm_out 1k
+rtmload tm_src tm_load 1k
+rtester atb 0 {rtester}
+
+* LOOP OPENED BETWEEN THE PIN AND THE SENSE WIRE
+xdut vin 0 vout vsense vref atb tm_fb tm_out tm_load ldo_reg
+vinj vsense vout dc 0 ac 1
+iinj 0 vout dc 0 ac 0
+
+* OUTPUT CAPACITOR AND LOAD
+resr vout vcap {esr_lo}
+cout vcap 0 {cout}
+iload vout 0 {iload_lo}
+
+* CASE VALUES FROM THE CORNER
+* loads iload_lo, 0.1 iload_hi, 0.4 iload_hi, iload_hi; ESR esr_lo, esr_hi / 4, esr_hi
+.csparam load1={iload_lo}
+.csparam load2={0.1*iload_hi}
+.csparam load3={0.4*iload_hi}
+.csparam load4={iload_hi}
+.csparam esr1={esr_lo}
+.csparam esr2={0.25*esr_hi}
+.csparam esr3={esr_hi}
+.csparam okmin={0.9*vdd}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+let caseload = vector(13)
+let caseesr = vector(13)
+let loads = vector(4)
+let esrs = vector(3)
+let loads[0] = load1
+let loads[1] = load2
+let loads[2] = load3
+let loads[3] = load4
+let esrs[0] = esr1
+let esrs[1] = esr2
+let esrs[2] = esr3
+let caseload[0] = 0
+let caseesr[0] = esr1
+let k = 1
+let li = 0
+while li < 4
+  let ei = 0
+  while ei < 3
+    let caseload[k] = loads[li]
+    let caseesr[k] = esrs[ei]
+    let k = k + 1
+    let ei = ei + 1
+  end
+  let li = li + 1
+end
+let ncase = 0
+let iset = 0
+let rset = 0
+
+* case 0 is the no-load case, printed only
+let ncase = 0
+while ncase < 13
+  let iset = caseload[ncase]
+  let rset = caseesr[ncase]
+  alter iload dc = iset
+  alter resr = rset
+  alter @vinj[acmag] = 1
+  alter @iinj[acmag] = 0
+  op
+  if v(xdut.bias_ok) < okmin
+    echo "stb: bias block not alive"
+    quit 1
+  end
+  ac dec 20 1m 100meg
+  let tv = -v(vout)/v(vsense)
+  let tvr = real(tv)
+  let tvi = imag(tv)
+  wrdata stb_tv{$&ncase}.dat tvr tvi
+  alter @vinj[acmag] = 0
+  alter @iinj[acmag] = 1
+  ac dec 20 1m 100meg
+  let i2 = -i(vinj)
+  let ti = (1 - i2)/i2
+  let tir = real(ti)
+  let tii = imag(ti)
+  let load = tir*0 + iset
+  let esr = tir*0 + rset
+  wrdata stb_ti{$&ncase}.dat tir tii load esr
+  let ncase = ncase + 1
+end
+.endc
+.end

@@ -1,0 +1,141 @@
+#!/usr/bin/env python3
+"""Loop gain and margins from the stability bench's two-injection data."""
+import glob
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) < 3:
+        raise ValueError(f"{path}: too few lines")
+    names = lines[0]
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise ValueError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
+        rows.append([float(field) for field in fields])
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: value that is not finite")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def loop_gain(tv, ti):
+    """Middlebrook's combination of the voltage and current return ratios."""
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
+def _crossing(x0, x1, y0, y1, level):
+    return x0 + (level - y0) * (x1 - x0) / (y1 - y0)
+
+
+def margins(freq, gain, fmin=10.0):
+    """Crossovers, least phase margin and least gain margin of a loop gain.
+
+    The loop gain is positive real at low frequency for negative feedback, so the
+    phase margin is 180 degrees plus the phase at each unity-gain crossing.
+    """
+    freq = np.asarray(freq, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if freq.size < 2 or np.any(np.diff(freq) <= 0):
+        raise ValueError("frequencies must rise")
+    keep = freq >= fmin
+    if keep.sum() < 2:
+        raise ValueError("no points above fmin")
+    phase = np.degrees(np.unwrap(np.angle(gain)))[keep]
+    logf = np.log10(freq[keep])
+    mag_db = 20 * np.log10(np.abs(gain[keep]))
+    if mag_db[0] <= 0:
+        raise ValueError("loop gain below one at the lowest frequency")
+
+    crossovers, phase_margins = [], []
+    for i in range(len(logf) - 1):
+        if (mag_db[i] > 0) != (mag_db[i + 1] > 0):
+            at = _crossing(logf[i], logf[i + 1], mag_db[i], mag_db[i + 1], 0.0)
+            crossovers.append(10 ** at)
+            phase_at = phase[i] + (at - logf[i]) * (phase[i + 1] - phase[i]) / (logf[i + 1] - logf[i])
+            phase_margins.append(180.0 + phase_at)
+    if not crossovers:
+        raise ValueError("no unity-gain crossing in the sweep")
+
+    # gain margin at each -180 degree crossing above the first unity-gain crossing
+    first = math.log10(crossovers[0])
+    gain_margins = []
+    for i in range(len(logf) - 1):
+        if logf[i + 1] <= first:
+            continue
+        for level in range(-180, -180 - 360 * 4, -360):
+            if (phase[i] > level) != (phase[i + 1] > level):
+                at = _crossing(logf[i], logf[i + 1], phase[i], phase[i + 1], level)
+                mag_at = mag_db[i] + (at - logf[i]) * (mag_db[i + 1] - mag_db[i]) / (logf[i + 1] - logf[i])
+                if at > first:
+                    gain_margins.append(-mag_at)
+    return {
+        "crossovers": crossovers,
+        "pm_deg": min(phase_margins),
+        "gm_db": min(gain_margins) if gain_margins else None,
+        "low_db": 20 * math.log10(abs(gain[0])),
+    }
+
+
+def load_case(folder, index):
+    tv = read_table(os.path.join(folder, f"stb_tv{index}.dat"))
+    ti = read_table(os.path.join(folder, f"stb_ti{index}.dat"))
+    if not np.array_equal(tv["frequency"], ti["frequency"]):
+        raise ValueError(f"case {index}: the two injections have different frequencies")
+    gain = loop_gain(tv["tvr"] + 1j * tv["tvi"], ti["tir"] + 1j * ti["tii"])
+    return tv["frequency"], gain, float(ti["load"][0]), float(ti["esr"][0])
+
+
+def summarise(cases):
+    """Figures over (load, esr, result) cases; the no-load case is printed apart."""
+    loaded = [case for case in cases if case[0] > 0]
+    unloaded = [case for case in cases if case[0] == 0]
+    if not loaded:
+        raise ValueError("no loaded case")
+    worst = min(loaded, key=lambda case: case[2]["pm_deg"])
+    crossings = [f for case in loaded for f in case[2]["crossovers"]]
+    gms = [case[2]["gm_db"] for case in loaded if case[2]["gm_db"] is not None]
+    figures = {
+        "pm_deg": worst[2]["pm_deg"],
+        "pm_worst_load_ma": worst[0] * 1e3,
+        "pm_worst_esr_mohm": worst[1] * 1e3,
+        "fc_min_khz": min(crossings) / 1e3,
+        "fc_max_khz": max(crossings) / 1e3,
+        "dc_gain_db": min(case[2]["low_db"] for case in loaded),
+    }
+    if gms:
+        figures["gm_db"] = min(gms)
+    for case in unloaded:
+        figures["pm_noload_deg"] = case[2]["pm_deg"]
+    return figures
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    paths = glob.glob(os.path.join(folder, "stb_ti*.dat"))
+    indices = sorted(int(re.search(r"stb_ti(\d+)\.dat$", path).group(1)) for path in paths)
+    if indices != list(range(13)):
+        print(f"stb: expected 13 cases, found {indices}", file=sys.stderr)
+        return 1
+    cases = []
+    for index in indices:
+        freq, gain, load, esr = load_case(folder, index)
+        result = margins(freq, gain)
+        cases.append((load, esr, result))
+        print(f"case {index}: load {load * 1e3:.3g} mA, esr {esr * 1e3:.3g} mOhm, "
+              f"pm {result['pm_deg']:.1f} deg, fc {result['crossovers'][0] / 1e3:.3g} kHz")
+    for name, value in summarise(cases).items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

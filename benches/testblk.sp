@@ -1,0 +1,143 @@
+test block and test-mode logic checks
+* SUPPLY AND REFERENCE
+vin vin 0 {vdd}
+iref vin ibp_load 1u
+
+* ANALOG NODES
+vvfb vfb 0 0.6
+vvsense vsense 0 1.2
+vvforce vforce 0 1.2
+vatb atb 0 0.6
+
+* TEST BLOCK CONTROLS
+vfbtap fb_tap 0 0
+vouttap out_tap 0 0
+vloadon load_on 0 0
+vtmfb tm_fb 0 0
+vtmout tm_out 0 0
+vtmload tm_load 0 0
+
+xtest vin 0 vsense vforce vfb atb tm_fb tm_out tm_load fb_tap out_tap load_on ibp_load ldo_test
+
+* LOGIC UNDER TEST
+vcfb cfb 0 0
+vcout cout 0 0
+vcload cload 0 0
+vcbias cbias 0 0
+xctrl vin 0 cfb cout cload cbias cfbtap couttap cloadon ldo_test_ctrl
+ccfbtap cfbtap 0 2f
+ccouttap couttap 0 2f
+ccloadon cloadon 0 2f
+
+.control
+set num_threads=1
+op
+let supply = v(vin)
+set high = "$&supply"
+
+* FEEDBACK TAP ON-RESISTANCE
+alter vfbtap dc = $high
+alter vatb dc = 0.61
+op
+let r = 0.01 / abs(i(vatb))
+set ron_fb = "$&r"
+alter vatb dc = 0.59
+op
+let r = max(0.01 / abs(i(vatb)), $ron_fb)
+set ron_fb = "$&r"
+alter vfbtap dc = 0
+
+* OUTPUT TAP ON-RESISTANCE
+alter vouttap dc = $high
+alter vatb dc = 1.21
+op
+let r = 0.01 / abs(i(vatb))
+set ron_out = "$&r"
+alter vatb dc = 1.19
+op
+let r = max(0.01 / abs(i(vatb)), $ron_out)
+set ron_out = "$&r"
+alter vouttap dc = 0
+
+* OFF LEAKAGE, BUS AT EITHER RAIL
+alter vatb dc = 0
+op
+let l = abs(i(vvfb)) * 1e9
+set leak_fb = "$&l"
+let l = abs(i(vvsense)) * 1e9
+set leak_out = "$&l"
+alter vatb dc = $high
+op
+let l = max(abs(i(vvfb)) * 1e9, $leak_fb)
+set leak_fb = "$&l"
+let l = max(abs(i(vvsense)) * 1e9, $leak_out)
+set leak_out = "$&l"
+alter vatb dc = 0.6
+
+* INTERNAL LOAD
+alter vloadon dc = $high
+op
+let il = -i(vvforce) * 1e3
+set iload = "$&il"
+let headroom = v(xtest.sink)
+let headroom = headroom * 1e3
+set switch_vds = "$&headroom"
+alter vloadon dc = 0
+op
+let il = abs(i(vvforce)) * 1e9
+set iload_off = "$&il"
+
+* PIN PULL-DOWNS
+alter vtmfb dc = $high
+alter vtmout dc = $high
+alter vtmload dc = $high
+op
+let ipd = max(max(-i(vtmfb), -i(vtmout)), -i(vtmload)) * 1e6
+set pulldown = "$&ipd"
+
+* MODE TABLE, INPUT CODE (tm_fb, tm_out, tm_load, bias_ok)
+set errors = 0
+set badlevel = 0
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let bfb = floor($code / 8)
+  let bout = floor($code / 4) - 2 * floor($code / 8)
+  let bload = floor($code / 2) - 2 * floor($code / 4)
+  let bbias = $code - 2 * floor($code / 2)
+  let level = bfb * $high
+  alter vcfb dc = $&level
+  let level = bout * $high
+  alter vcout dc = $&level
+  let level = bload * $high
+  alter vcload dc = $&level
+  let level = bbias * $high
+  alter vcbias dc = $&level
+  let want = bfb * (1 - bout) * bbias
+  set wantfb = "$&want"
+  let want = bout * (1 - bfb) * bbias
+  set wantout = "$&want"
+  let want = bload * bbias
+  set wantload = "$&want"
+  op
+  let gotfb = v(cfbtap) gt $high / 2
+  let gotout = v(couttap) gt $high / 2
+  let gotload = v(cloadon) gt $high / 2
+  let e = $errors + abs(gotfb - $wantfb) + abs(gotout - $wantout) + abs(gotload - $wantload)
+  set errors = "$&e"
+  let b = $badlevel + (abs(v(cfbtap) - gotfb * $high) gt 0.1 * $high)
+  let b = b + (abs(v(couttap) - gotout * $high) gt 0.1 * $high)
+  let b = b + (abs(v(cloadon) - gotload * $high) gt 0.1 * $high)
+  set badlevel = "$&b"
+end
+
+echo "ron_fb_ohm = $ron_fb"
+echo "ron_out_ohm = $ron_out"
+echo "leak_fb_na = $leak_fb"
+echo "leak_out_na = $leak_out"
+echo "iload_ma = $iload"
+echo "iload_off_na = $iload_off"
+echo "switch_vds_mv = $switch_vds"
+echo "pulldown_ua = $pulldown"
+echo "logic_errors = $errors"
+echo "logic_bad_levels = $badlevel"
+.endc
+.end

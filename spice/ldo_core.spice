@@ -1,0 +1,46 @@
+.subckt ldo_core vsense vss vref vfb tail dref dfb
+
+* INPUT PAIR
+* 12 fingers of 10/5 a side (600 um2, 0.63 mV sigma), in weak inversion at 3 uA a side.
+* The fingers are written in array order (ABBA), with A on vref and B on vfb.
+xref1 dref vref tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xfb1 dfb vfb tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xfb2 dfb vfb tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xref2 dref vref tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xref3 dref vref tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xfb3 dfb vfb tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xfb4 dfb vfb tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xref4 dref vref tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xref5 dref vref tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xfb5 dfb vfb tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xfb6 dfb vfb tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xref6 dref vref tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xref7 dref vref tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xfb7 dfb vfb tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xfb8 dfb vfb tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xref8 dref vref tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xref9 dref vref tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xfb9 dfb vfb tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xfb10 dfb vfb tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xref10 dref vref tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xref11 dref vref tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xfb11 dfb vfb tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xfb12 dfb vfb tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xref12 dref vref tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* DIVIDER
+* 8 units of 30 kOhm (1.41 x 129 um), 5 uA at 1.2 V, written in array order (ABBA)
+xupper1 vsense upper1 vss sky130_fd_pr__res_high_po_1p41 l=129
+xlower1 vfb lower1 vss sky130_fd_pr__res_high_po_1p41 l=129
+xlower2 lower1 lower2 vss sky130_fd_pr__res_high_po_1p41 l=129
+xupper2 upper1 upper2 vss sky130_fd_pr__res_high_po_1p41 l=129
+xupper3 upper2 upper3 vss sky130_fd_pr__res_high_po_1p41 l=129
+xlower3 lower2 lower3 vss sky130_fd_pr__res_high_po_1p41 l=129
+xlower4 lower3 vss vss sky130_fd_pr__res_high_po_1p41 l=129
+xupper4 upper3 vfb vss sky130_fd_pr__res_high_po_1p41 l=129
+
+* FEED-FORWARD
+* 0.9 pF, equal to the 0.8 pF the pair presents at vfb plus the lower leg's own capacitance,
+* which keeps vfb/vsense within 0.48 to 0.51 up to 1 MHz at every corner
+xcff vsense vfb sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+.ends ldo_core
