@@ -14,6 +14,9 @@ vreference_meter reference_meter vref_pin 0
 * DEVICE UNDER TEST
 xcore vsense 0 vref_pin vfb tail dref dfb ldo_core
 xea vin_ea 0 ibn tail dref dfb ea_out ldo_ea
+
+* LOAD
+* The buffer and pass device load ea_out, with the pass drain held at the nominal output.
 xbuf vin 0 ea_out gate ldo_buf
 xpass vin gate drain ldo_pass
 vdrain drain 0 1.2
@@ -55,6 +58,8 @@ end
 echo "offset_mv = $&offset_mv"
 echo "ratio_err_pct = $&ratio_err_pct"
 echo "iq_ua = $&iq_ua"
+let divider_unit_kohm = v(vsense)/abs(i(vsense_ac))/8e3
+echo "divider_unit_kohm = $&divider_unit_kohm"
 
 * LOOP GAIN ABOVE THE LAG ZERO AND INPUT CAPACITANCE
 ac lin 1 100k 100k
@@ -73,9 +78,9 @@ alter @vsense_ac[acmag] = 0
 alter @vreference[acmag] = 1
 
 * EA_OUT AT 1 AND 50 MA OF PASS CURRENT
-* Bisection on the loop level, because a dc sweep of this deck is slow.
+* Bisection on the loop level: a dc sweep of this deck takes ten times longer.
 foreach target_current 1m 50m
-  set level_low = 0.1
+  set level_low = -0.3
   set level_high = 1.0
   repeat 16
     let level_mid = ($level_low + $level_high)/2
@@ -141,7 +146,9 @@ foreach target 0.3 0.35 0.4 0.45 0.5 0.6 0.8 1.0 1.05 1.1 1.15 1.2
     end
   end
 end
-echo "ea_min_62db_v = $ea_lowest"
-echo "ea_max_62db_v = $ea_highest"
+if $ea_highest > 0
+  echo "ea_min_62db_v = $ea_lowest"
+  echo "ea_max_62db_v = $ea_highest"
+end
 .endc
 .end

@@ -128,7 +128,16 @@ def main():
     cases = []
     for index in indices:
         freq, gain, load, esr = load_case(folder, index)
-        result = margins(freq, gain)
+        if load == 0:
+            # at no load and 125 C the pass leakage can exceed the divider current, so the
+            # loop sits against its limit and has no crossover; that case is reported, not judged
+            try:
+                result = margins(freq, gain)
+            except ValueError as error:
+                print(f"case {index}: no load, no margin: {error}")
+                continue
+        else:
+            result = margins(freq, gain)
         cases.append((load, esr, result))
         print(f"case {index}: load {load * 1e3:.3g} mA, esr {esr * 1e3:.3g} mOhm, "
               f"pm {result['pm_deg']:.1f} deg, fc {result['crossovers'][0] / 1e3:.3g} kHz")

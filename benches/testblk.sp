@@ -1,5 +1,6 @@
 test block and test-mode logic checks
-* SUPPLY AND REFERENCE
+
+* SUPPLY AND LOAD REFERENCE
 vin vin 0 {vdd}
 iref vin ibp_load 1u
 
@@ -25,12 +26,11 @@ vcout cout 0 0
 vcload cload 0 0
 vcbias cbias 0 0
 xctrl vin 0 cfb cout cload cbias cfbtap couttap cloadon ldo_test_ctrl
-ccfbtap cfbtap 0 2f
-ccouttap couttap 0 2f
-ccloadon cloadon 0 2f
 
 .control
 set num_threads=1
+
+* ALL OFF
 op
 let supply = v(vin)
 set high = "$&supply"

@@ -1,7 +1,7 @@
 .subckt ldo_core vsense vss vref vfb tail dref dfb
 
 * INPUT PAIR
-* 12 fingers of 10/5 a side (600 um2, 0.63 mV sigma), in weak inversion at 3 uA a side.
+* 16 fingers of 10/5 a side (800 um2, 0.55 mV sigma), in weak inversion at 3 uA a side.
 * The fingers are written in array order (ABBA), with A on vref and B on vfb.
 xref1 dref vref tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xfb1 dfb vfb tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -27,6 +27,14 @@ xref11 dref vref tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd
 xfb11 dfb vfb tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xfb12 dfb vfb tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xref12 dref vref tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xref13 dref vref tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xfb13 dfb vfb tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xfb14 dfb vfb tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xref14 dref vref tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xref15 dref vref tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xfb15 dfb vfb tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xfb16 dfb vfb tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xref16 dref vref tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * DIVIDER
 * 8 units of 30 kOhm (1.41 x 129 um), 5 uA at 1.2 V, written in array order (ABBA)
@@ -40,7 +48,7 @@ xlower4 lower3 vss vss sky130_fd_pr__res_high_po_1p41 l=129
 xupper4 upper3 vfb vss sky130_fd_pr__res_high_po_1p41 l=129
 
 * FEED-FORWARD
-* 0.9 pF, equal to the 0.8 pF the pair presents at vfb plus the lower leg's own capacitance,
-* which keeps vfb/vsense within 0.48 to 0.51 up to 1 MHz at every corner
-xcff vsense vfb sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+* 1.17 pF, equal to the 1.06 pF the pair presents at vfb plus the lower leg's own capacitance,
+* which keeps vfb/vsense within 0.47 to 0.53 up to 1 MHz at every corner
+xcff vsense vfb sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 .ends ldo_core

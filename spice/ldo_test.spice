@@ -1,8 +1,8 @@
 .subckt ldo_test vin vss vsense vforce vfb atb tm_fb tm_out tm_load fb_tap out_tap load_on ibp_load
 
 * PIN PULL-DOWNS
-* two 20 um devices in series, held on from vin, sink 0.9 to 3.3 uA at the pin's high level
-* note that a single 0.42 um by 20 um nfet gives no operating point at ss and -40 C with vds at 0
+* two 0.5 by 20 um devices in series, held on from vin, sink 0.9 to 3.3 uA from a pin at vin
+* note that a single 0.42 by 20 um nfet has no operating point at ss and -40 C when its vds is 0
 xpdfb1 tm_fb vin pdfb vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpdfb2 pdfb vin vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpdout1 tm_out vin pdout vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -11,6 +11,7 @@ xpdload1 tm_load vin pdload vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0
 xpdload2 pdload vin vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * TAP DRIVERS
+* minimum inverters, since the tap gates are static in every test mode
 xfbinvn fb_off fb_tap vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfbinvp fb_off fb_tap vin vin sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfbbufn fb_on fb_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -21,30 +22,33 @@ xoutbufn out_on out_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.
 xoutbufp out_on out_off vin vin sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * FEEDBACK TAP
-* pfet at l=0.25 because at l=0.15 it leaks 48 nA/um with vsg at 0 (ff, 125 C), while at l=0.35
-* and above its threshold, raised by the well at vin, leaves 1.2 V too little overdrive when cold
-* near 0.6 V the nfet carries most of the current at ss_cold, where the pfet has only 0.6 V of vsg
+* Both taps use the same gate. The nfet carries the 0.6 V tap (1.5 kOhm at worst), and the pfet the 1.2 V tap,
+* where the nfet is cut off at 1.62 V (3.1 kOhm at worst). The pfet is 0.25 um long because at 0.15 um it
+* leaks 48 nA/um with vsg at 0 at ff and 125 C, while from 0.35 um its threshold, raised by the well at vin,
+* leaves too little overdrive at -40 C.
 xfbn vfb fb_on atb vss sky130_fd_pr__nfet_01v8 w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xfbp vfb fb_off atb vin sky130_fd_pr__pfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * OUTPUT TAP
-* near 1.2 V the nfet is cut off at 1.62 V, so the pfet alone sets the on-resistance
 xoutn vsense out_on atb vss sky130_fd_pr__nfet_01v8 w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xoutp vsense out_off atb vin sky130_fd_pr__pfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* LOAD ENABLE
+* LOAD SWITCH DRIVER
+* second stage four times wider, for the 1.5 pF switch gate
 xloadinvn load_off load_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xloadinvp load_off load_on vin vin sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xloadbufn load_gate load_off vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
-xloadbufp load_gate load_off vin vin sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+xloadbufn load_gate load_off vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xloadbufp load_gate load_off vin vin sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * LOAD REFERENCE TERMINATION
-* the load is set by poly resistance, because the bias current sourced here moves by -25 to +45 % over the corners
+* The load is set by poly resistance, not by a mirror of the 1 uA sourced here, because that current
+* moved by -24 to +43 % over the corners. The diode keeps the bias block's output branch in its normal state.
 xrefdiode ibp_load ibp_load vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * INTERNAL LOAD
-* 36 strips of 2.16 kOhm give 60 Ohm with the switch and carry 0.56 mA each, near 100 uA/um of width
-* note that m= on the kit resistor is dropped without a warning, so every strip is its own instance
+* 36 strips of 2.15 kOhm make 60 Ohm with the switch, so 19.6 mA at 1.2 V, and carry 0.55 mA each,
+* near the kit's preferred 100 uA per um of width. Note that m= on the kit resistor is dropped without
+* a warning, so each strip is its own instance.
 xload01 vforce sink vss sky130_fd_pr__res_high_po_5p73 l=36.4
 xload02 vforce sink vss sky130_fd_pr__res_high_po_5p73 l=36.4
 xload03 vforce sink vss sky130_fd_pr__res_high_po_5p73 l=36.4
@@ -81,7 +85,10 @@ xload33 vforce sink vss sky130_fd_pr__res_high_po_5p73 l=36.4
 xload34 vforce sink vss sky130_fd_pr__res_high_po_5p73 l=36.4
 xload35 vforce sink vss sky130_fd_pr__res_high_po_5p73 l=36.4
 xload36 vforce sink vss sky130_fd_pr__res_high_po_5p73 l=36.4
-* 400 um switch adds 1 to 3 Ohm and leaks under 10 nA at 125 C
-xloadswitch sink load_gate vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=40
+
+* LOAD SWITCH
+* 640 um adds 1 to 3 Ohm and leaks 22 nA at ff and 125 C. Keep it at least 0.25 um long, because
+* at 0.15 and 0.18 um the nfet near zero vds finds no plain Newton solution at ff and -40 C.
+xloadswitch sink load_gate vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=64
 
 .ends ldo_test

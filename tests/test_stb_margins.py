@@ -117,3 +117,40 @@ def test_mismatched_frequencies_fail(tmp_path):
 def test_main_fails_on_missing_cases(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert stb_margins.main() == 1
+
+
+def write_case(folder, index, gain, load, esr):
+    ratio = 2 * gain + 1  # equal return ratios x give a loop gain of (x - 1) / 2
+    with open(folder / f"stb_tv{index}.dat", "w") as handle:
+        handle.write(" frequency tvr tvi\n")
+        for f, x in zip(FREQ, ratio):
+            handle.write(f" {f:.10e} {x.real:.10e} {x.imag:.10e}\n")
+    with open(folder / f"stb_ti{index}.dat", "w") as handle:
+        handle.write(" frequency tir tii load esr\n")
+        for f, x in zip(FREQ, ratio):
+            handle.write(f" {f:.10e} {x.real:.10e} {x.imag:.10e} {load} {esr}\n")
+
+
+def test_main_reports_an_open_no_load_loop_and_judges_the_rest(tmp_path, monkeypatch, capsys):
+    write_case(tmp_path, 0, two_pole(0.5, 100, 1e12), 0.0, 0.01)
+    for index in range(1, 13):
+        second = 3e4 if index == 7 else 1e6
+        write_case(tmp_path, index, two_pole(1000, 100, second), 1e-3 * index, 0.01)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert stb_margins.main() == 0
+    out = capsys.readouterr().out
+    assert "case 0: no load, no margin" in out
+    assert "pm_noload_deg" not in out
+    figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    # 1000 x 100 Hz against a 30 kHz pole: crossover at 50.8 kHz, margin 30.66 degrees
+    assert float(figures["pm_deg"]) == pytest.approx(30.66, abs=0.3)
+    assert float(figures["pm_worst_load_ma"]) == pytest.approx(7)
+
+
+def test_main_fails_when_a_loaded_case_has_no_crossover(tmp_path, monkeypatch):
+    for index in range(13):
+        write_case(tmp_path, index, two_pole(1000, 100, 1e5), 1e-3 * (index + 1), 0.01)
+    write_case(tmp_path, 5, two_pole(0.5, 100, 1e5), 5e-3, 0.01)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError):
+        stb_margins.main()

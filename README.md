@@ -1,0 +1,78 @@
+# coupled-divider-ldo
+
+A 1.2 V, 50 mA low-dropout regulator for the core supply of a SKY130 microcontroller. It is hand-written SPICE on the kit's 1.8 V devices and runs from 1.62 to 1.98 V over -40 to 125 C with a 4.7 uF output capacitor of 10 to 200 mOhm ESR. The output is held to 2 x VREF (0.6 V from the bench through 10 kOhm) without trim, and three pins put the regulator in a test mode in which the production tester reads its offset and load regulation on an analog bus.
+
+The design's own technique is the coupled divider. The divider units and the large lvt input pair are written, and will be drawn, as one common-centroid array, so the two random terms that set the untrimmed error see the same gradients. A MIM capacitor across the upper leg, equal to the pair's input capacitance, keeps the divider flat in frequency.
+
+## Block diagram
+
+```
+ VIN ──┬───────────────┬─────────────────────────────┬──────────────┐
+       │               │                             │              │
+   ldo_bias ──ibn_ea─► ldo_ea ──ea_out──► ldo_buf ──gate──► ldo_pass
+   (beta multiplier,   (folded cascode,   (NMOS gm into a     │ (pfet_01v8, 8 mm)
+    start-up, bias_ok)  Rz-Cz lead-lag)    pass replica)      ▼
+       │                 ▲    ▲                           VOUT pin ──► 4.7 uF + ESR, load
+       │               dref  dfb                              │  (Kelvin point)
+       │              ┌──┴────┴──────────────────────┐        │
+ VREF ─(rref)────────►│ ldo_core: lvt pair, 8 x      │◄─sense─┘
+       │              │ res_high_po_1p41, Cff        │──vfb──┐
+       │              └──────────────────────────────┘       │
+   bias_ok ──► ldo_test_ctrl ──► ldo_test (taps vfb / vout ──► ATB, 20 mA load)
+ tm_fb, tm_out, tm_load ──┘
+```
+
+| cell | file | contents |
+|---|---|---|
+| ldo_core | spice/ldo_core.spice | pfet_01v8_lvt input pair as separate fingers, 8 divider units, Cff |
+| ldo_ea | spice/ldo_ea.spice | tail, folded cascode with long folding sinks and degenerated lvt mirror, Rz-Cz lead-lag to vss |
+| ldo_buf | spice/ldo_buf.spice | nfet_01v8 transconductor into a diode-connected replica of the pass finger |
+| ldo_pass | spice/ldo_pass.spice | pfet_01v8 pass device, 1600 x 5/0.15 um |
+| ldo_bias | spice/ldo_bias.spice | self-biased beta multiplier, start-up, mirrors, bias_ok comparator |
+| ldo_test | spice/ldo_test.spice | two transmission-gate taps onto ATB, their drivers, the switchable 20 mA load, pin pull-downs |
+| ldo_test_ctrl | spice/ldo_test_ctrl.spice | test-mode logic from sky130_fd_sc_hd cells on VIN |
+| ldo_reg | spice/ldo_reg.spice | the blocks joined, with the named force and sense wire loads; the sense input is a port of its own |
+| ldo_top | spice/ldo_top.spice | ldo_reg with its sense input tied to the vout pin |
+
+## Pins
+
+| pin | direction | range | function |
+|---|---|---|---|
+| vin | supply | 1.62 to 1.98 V | input supply, also the logic supply |
+| vss | ground | 0 V | |
+| vout | output | 1.2 V, 1 to 50 mA | to the external 4.7 uF capacitor; also the sense point |
+| vref | input | 0.6 V | reference from the bench through rref |
+| atb | analog | 0 to vin | analog test bus, read by a 1 GOhm tester input |
+| tm_fb, tm_out, tm_load | input | VIN logic, pulled down | test-mode pins |
+
+| tm_fb | tm_out | tm_load | on the bus | internal load |
+|---|---|---|---|---|
+| 0 | 0 | x | nothing | tm_load |
+| 1 | 0 | x | vfb | tm_load |
+| 0 | 1 | x | vout (sense) | tm_load |
+| 1 | 1 | x | nothing | tm_load |
+
+Every output of the logic is held at 0 while bias_ok is low.
+
+## Results
+
+RESULTS_TABLE
+
+## Commands
+
+Two tools are needed besides the kit under `$PDK_ROOT`: ngspice and `signoff`, the project's sign-off command. `signoff` runs every bench at the corners and mismatch samples that `signoff/ldo.limits.toml` sets and judges each figure against the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the list of rows not yet met and parts not yet built.
+
+- `make sim` runs every bench of the regulator once at the typical corner and prints its figures.
+- `make test` runs what CI runs: the unit tests, `signoff run signoff/ldo.toml` whole, and then prints `signoff/pending`.
+
+Both stop with a message when `PDK_ROOT` or `signoff` is missing. A whole sign-off run takes about CI_MINUTES minutes on 8 cores.
+
+## Layout of the project
+
+| folder | contents |
+|---|---|
+| spice/ | one hand-written subcircuit a block, and the two levels above them |
+| benches/ | ngspice decks, one a bench, and the stability bench's loop-gain script |
+| signoff/ | the locked limits, the configuration and the pending list |
+| tests/ | unit tests of the project's own measurement code |
+| doc/ | design review, design notes |
