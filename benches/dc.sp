@@ -5,7 +5,7 @@ load sweep from iload_lo to iload_hi: DC error and load regulation
 
 
 .csparam okmin={0.9*vdd}
-xdut vin 0 vout vref atb tm_fb tm_out tm_load ldo_top
+xdut vin 0 0 vout vref atb tm_fb tm_out tm_load ldo_top
 resr vout vcap {esr_lo}
 cout vcap 0 {cout}
 

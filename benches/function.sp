@@ -8,7 +8,7 @@ vvref vref_src 0 {vref}
 rref vref_src vref {rref}
 rtester atb 0 {rtester}
 
-xdut vin 0 vout vref atb tm_fb tm_out tm_load ldo_top
+xdut vin 0 0 vout vref atb tm_fb tm_out tm_load ldo_top
 resr vout vcap {esr_lo}
 cout vcap 0 {cout}
 

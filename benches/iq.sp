@@ -5,7 +5,7 @@ quiescent current at no load with the test block off, from a settled transient
 
 
 .csparam okmin={0.9*vdd}
-xdut vin 0 vout vref atb tm_fb tm_out tm_load ldo_top
+xdut vin 0 0 vout vref atb tm_fb tm_out tm_load ldo_top
 resr vout vcap {esr_lo}
 cout vcap 0 {cout}
 

@@ -3,7 +3,7 @@ output noise from 10 Hz to 100 kHz, at iload_lo and iload_hi
 .include benches/supply.inc
 .include benches/pins_low.inc
 
-xdut vin 0 vout vref atb tm_fb tm_out tm_load ldo_top
+xdut vin 0 0 vout vref atb tm_fb tm_out tm_load ldo_top
 resr vout vcap {esr_lo}
 cout vcap 0 {cout}
 iload vout 0 {iload_lo}

@@ -3,7 +3,7 @@ supply rejection at 100 kHz and iload_hi, both ESR ends
 .include benches/supply.inc
 .include benches/pins_low.inc
 
-xdut vin 0 vout vref atb tm_fb tm_out tm_load ldo_top
+xdut vin 0 0 vout vref atb tm_fb tm_out tm_load ldo_top
 resr vout vcap {esr_lo}
 cout vcap 0 {cout}
 iload vout 0 {iload_hi}

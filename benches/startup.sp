@@ -10,7 +10,7 @@ rtester atb 0 {rtester}
 
 
 .csparam okmin={0.9*vdd}
-xdut vin 0 vout vref atb tm_fb tm_out tm_load ldo_top
+xdut vin 0 0 vout vref atb tm_fb tm_out tm_load ldo_top
 resr vout vcap {esr_lo}
 cout vcap 0 {cout}
 * resistive load draws iload_lo at the nominal output and nothing before the output rises

@@ -9,13 +9,16 @@ rref vref_src vref {rref}
 
 * TEST PINS LOW, TESTER ON THE BUS
 vtm tm_src 0 0
-rtmfb tm_src tm_fb 1k
+vtmfb tmfb_src 0 0
+rtmfb tmfb_src tm_fb 1k
 rtmout tm_src tm_out 1k
 rtmload tm_src tm_load 1k
 rtester atb 0 {rtester}
+* the tester's bus and cable, switched in for the feedback-tap cases; the datasheet states 100 pF
+cbus atb 0 1f
 
 * LOOP OPENED BETWEEN THE PIN AND THE SENSE WIRE
-xdut vin 0 vout vsense vref atb tm_fb tm_out tm_load ldo_reg
+xdut vin 0 0 vout vsense vref atb tm_fb tm_out tm_load ldo_reg
 vinj vsense vout dc 0 ac 1
 iinj 0 vout dc 0 ac 0
 
@@ -26,6 +29,7 @@ iload vout 0 {iload_lo}
 
 * CASE VALUES FROM THE CORNER
 * loads iload_lo, 0.1 iload_hi, 0.4 iload_hi, iload_hi; ESR esr_lo, esr_hi / 4, esr_hi
+* case 0 has no load; cases 13 and 14 have the feedback tap on into 100 pF, at iload_lo and iload_hi
 .csparam load1={iload_lo}
 .csparam load2={0.1*iload_hi}
 .csparam load3={0.4*iload_hi}
@@ -34,14 +38,16 @@ iload vout 0 {iload_lo}
 .csparam esr2={0.25*esr_hi}
 .csparam esr3={esr_hi}
 .csparam okmin={0.9*vdd}
+.csparam pinhigh={vdd}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-let caseload = vector(13)
-let caseesr = vector(13)
+let caseload = vector(15)
+let caseesr = vector(15)
+let casetap = vector(15)*0
 let loads = vector(4)
 let esrs = vector(3)
 let loads[0] = load1
@@ -65,22 +71,46 @@ while li < 4
   end
   let li = li + 1
 end
+let caseload[13] = load1
+let caseesr[13] = esr1
+let casetap[13] = 1
+let caseload[14] = load4
+let caseesr[14] = esr1
+let casetap[14] = 1
 let ncase = 0
 let iset = 0
 let rset = 0
 
 * case 0 is the no-load case, printed only
 let ncase = 0
-while ncase < 13
+let tset = 0
+while ncase < 15
   let iset = caseload[ncase]
   let rset = caseesr[ncase]
+  let tset = casetap[ncase]
   alter iload dc = iset
   alter resr = rset
+  if tset > 0
+    alter vtmfb dc = pinhigh
+    alter cbus = 100e-12
+  else
+    alter vtmfb dc = 0
+    alter cbus = 1e-15
+  end
   alter @vinj[acmag] = 1
   alter @iinj[acmag] = 0
   op
   if v(xdut.bias_ok) < okmin
     echo "stb: bias block not alive"
+    quit 1
+  end
+  if v(xdut.fb_tap) > 0.5 * pinhigh
+    let tapon = 1
+  else
+    let tapon = 0
+  end
+  if tapon ne tset
+    echo "stb: feedback tap not in the state that case $&ncase asks for"
     quit 1
   end
   ac dec 20 1m 100meg
@@ -97,7 +127,8 @@ while ncase < 13
   let tii = imag(ti)
   let load = tir*0 + iset
   let esr = tir*0 + rset
-  wrdata stb_ti{$&ncase}.dat tir tii load esr
+  let tap = tir*0 + tset
+  wrdata stb_ti{$&ncase}.dat tir tii load esr tap
   let ncase = ncase + 1
 end
 .endc

@@ -8,6 +8,9 @@ import sys
 
 import numpy as np
 
+# case 0 at no load, twelve over load and ESR, two with the feedback tap on
+CASES = 15
+
 
 def read_table(path):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
@@ -91,11 +94,12 @@ def load_case(folder, index):
     if not np.array_equal(tv["frequency"], ti["frequency"]):
         raise ValueError(f"case {index}: the two injections have different frequencies")
     gain = loop_gain(tv["tvr"] + 1j * tv["tvi"], ti["tir"] + 1j * ti["tii"])
-    return tv["frequency"], gain, float(ti["load"][0]), float(ti["esr"][0])
+    return tv["frequency"], gain, float(ti["load"][0]), float(ti["esr"][0]), float(ti["tap"][0])
 
 
-def summarise(cases):
-    """Figures over (load, esr, result) cases; the no-load case is printed apart."""
+def summarise(cases, tap_cases=()):
+    """Figures over (load, esr, result) cases; the no-load case is printed apart,
+    and the cases with the feedback tap on give a margin of their own."""
     loaded = [case for case in cases if case[0] > 0]
     unloaded = [case for case in cases if case[0] == 0]
     if not loaded:
@@ -115,6 +119,8 @@ def summarise(cases):
         figures["gm_db"] = min(gms)
     for case in unloaded:
         figures["pm_noload_deg"] = case[2]["pm_deg"]
+    if tap_cases:
+        figures["pm_fbtap_deg"] = min(case[2]["pm_deg"] for case in tap_cases)
     return figures
 
 
@@ -122,12 +128,22 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     paths = glob.glob(os.path.join(folder, "stb_ti*.dat"))
     indices = sorted(int(re.search(r"stb_ti(\d+)\.dat$", path).group(1)) for path in paths)
-    if indices != list(range(13)):
-        print(f"stb: expected 13 cases, found {indices}", file=sys.stderr)
+    if indices != list(range(CASES)):
+        print(f"stb: expected {CASES} cases, found {indices}", file=sys.stderr)
         return 1
-    cases = []
+    cases, tap_cases = [], []
     for index in indices:
-        freq, gain, load, esr = load_case(folder, index)
+        freq, gain, load, esr, tap = load_case(folder, index)
+        if tap not in (0.0, 1.0):
+            raise ValueError(f"case {index}: tap column is {tap}, not 0 or 1")
+        if tap == 1.0:
+            if load == 0:
+                raise ValueError(f"case {index}: a feedback-tap case needs a load")
+            result = margins(freq, gain)
+            tap_cases.append((load, esr, result))
+            print(f"case {index}: feedback tap on, load {load * 1e3:.3g} mA, esr {esr * 1e3:.3g} mOhm, "
+                  f"pm {result['pm_deg']:.1f} deg, fc {result['crossovers'][0] / 1e3:.3g} kHz")
+            continue
         if load == 0:
             # at no load and 125 C the pass leakage can exceed the divider current, so the
             # loop sits against its limit and has no crossover; that case is reported, not judged
@@ -141,7 +157,9 @@ def main():
         cases.append((load, esr, result))
         print(f"case {index}: load {load * 1e3:.3g} mA, esr {esr * 1e3:.3g} mOhm, "
               f"pm {result['pm_deg']:.1f} deg, fc {result['crossovers'][0] / 1e3:.3g} kHz")
-    for name, value in summarise(cases).items():
+    if not tap_cases:
+        raise ValueError("no case with the feedback tap on")
+    for name, value in summarise(cases, tap_cases).items():
         print(f"{name} = {value:.6g}")
     return 0
 

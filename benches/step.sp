@@ -3,7 +3,7 @@ load step from iload_lo to iload_hi with a tedge edge, at both ESR ends
 .include benches/supply.inc
 .include benches/pins_low.inc
 
-xdut vin 0 vout vref atb tm_fb tm_out tm_load ldo_top
+xdut vin 0 0 vout vref atb tm_fb tm_out tm_load ldo_top
 resr vout vcap {esr_lo}
 cout vcap 0 {cout}
 iload vout 0 pwl(0 {iload_lo} 20u {iload_lo} {20u+tedge} {iload_hi})

@@ -18,7 +18,7 @@ vtmfb tm_fb 0 0
 vtmout tm_out 0 0
 vtmload tm_load 0 0
 
-xtest vin 0 vsense vforce vfb atb tm_fb tm_out tm_load fb_tap out_tap load_on ibp_load ldo_test
+xtest vin 0 0 vsense vforce vfb atb tm_fb tm_out tm_load fb_tap out_tap load_on ibp_load ldo_test
 
 * LOGIC UNDER TEST
 vcfb cfb 0 0
@@ -36,14 +36,17 @@ let supply = v(vin)
 set high = "$&supply"
 
 * FEEDBACK TAP ON-RESISTANCE
+* the gate alone, from the far end of its 200 kOhm isolation resistor
 alter vfbtap dc = $high
 alter vatb dc = 0.61
 op
-let r = 0.01 / abs(i(vatb))
+let r = abs(v(xtest.vfb_tap) - v(atb)) / abs(i(vatb))
 set ron_fb = "$&r"
+let r = abs(v(vfb) - v(atb)) / abs(i(vatb)) * 1e-3
+set rseries_fb = "$&r"
 alter vatb dc = 0.59
 op
-let r = max(0.01 / abs(i(vatb)), $ron_fb)
+let r = max(abs(v(xtest.vfb_tap) - v(atb)) / abs(i(vatb)), $ron_fb)
 set ron_fb = "$&r"
 alter vfbtap dc = 0
 
@@ -131,8 +134,13 @@ end
 
 echo "ron_fb_ohm = $ron_fb"
 echo "ron_out_ohm = $ron_out"
+echo "rseries_fb_kohm = $rseries_fb"
 echo "leak_fb_na = $leak_fb"
 echo "leak_out_na = $leak_out"
+let worst = max($ron_fb, $ron_out)
+echo "ron_ohm = $&worst"
+let worst = max($leak_fb, $leak_out)
+echo "leak_na = $&worst"
 echo "iload_ma = $iload"
 echo "iload_off_na = $iload_off"
 echo "switch_vds_mv = $switch_vds"

@@ -27,7 +27,12 @@ rtmout tmout_drive tm_out 1k
 vtmload tmload_drive 0 0
 rtmload tmload_drive tm_load 1k
 
-xdut vin 0 vout vref atb tm_fb tm_out tm_load ldo_top
+* GROUND PINS
+* bond wire and package of each ground pin to the tester's ground, where vref and the bus are read
+rbond_vss vss_pin 0 0.05
+rbond_vss_load vss_load_pin 0 0.05
+
+xdut vin vss_pin vss_load_pin vout vref atb tm_fb tm_out tm_load ldo_top
 
 .control
 set num_threads=1
@@ -103,6 +108,19 @@ set vout_normal_on = "$&reading"
 let reading = -i(vsupply) * 1e3
 set supply_on = "$&reading"
 
+* INTERNAL LOAD, AS THE TESTER SEES IT
+* the load current is the change in supply current, and the load regulation is read on the bus
+* a load under 0.1 mA leaves no regulation to read: the load current is still printed and judged
+let load = $supply_on - $supply_off
+echo "load_ma = $&load"
+let load_reg = 0
+if load gt 0.1
+  let load_reg = ($vout_bus_off - $vout_bus_on) / load
+else
+  echo "testbus: the internal load draws under 0.1 mA, so no load regulation can be read"
+  set ok = 0
+end
+
 * ERRORS IN MV
 * readings are kept in uV from a nearby level, because a value passed through a variable keeps only six digits
 let fb_err = abs($vfb_bus - $vfb_normal) * 1e-3
@@ -113,6 +131,7 @@ echo "supply current in mA: load off $supply_off, load on $supply_on"
 if $ok eq 1
   echo "fb_err_mv = $&fb_err"
   echo "out_err_mv = $&out_err"
+  echo "load_reg_mv_per_a = $&load_reg"
 else
   echo "testbus: an operating point is not valid (bias_ok low, vout out of regulation, unsettled or wrong mode)"
   quit 1

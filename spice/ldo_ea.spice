@@ -65,9 +65,14 @@ xrz3 rz2 rz3 vss sky130_fd_pr__res_high_po_0p35 l=100
 xrz4 rz3 rz4 vss sky130_fd_pr__res_high_po_0p35 l=100
 xrz5 rz4 rz5 vss sky130_fd_pr__res_high_po_0p35 l=100
 xrz6 rz5 cz vss sky130_fd_pr__res_high_po_0p35 l=100
-* Cz is four 9.8 pF units (39.4 pF)
+* Cz is eight 9.8 pF units (79 pF): with Rz the lag zero sits at 3.3 kHz, a third of
+* the 10 kHz crossover at 1 mA, where four units left 50 deg at ff_hot
 xcz1 cz vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xcz2 cz vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xcz3 cz vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xcz4 cz vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xcz5 cz vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xcz6 cz vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xcz7 cz vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xcz8 cz vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 .ends ldo_ea

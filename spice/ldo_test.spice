@@ -1,4 +1,4 @@
-.subckt ldo_test vin vss vsense vforce vfb atb tm_fb tm_out tm_load fb_tap out_tap load_on ibp_load
+.subckt ldo_test vin vss vss_load vsense vforce vfb atb tm_fb tm_out tm_load fb_tap out_tap load_on ibp_load
 
 * PIN PULL-DOWNS
 * two 0.5 by 20 um devices in series, held on from vin, sink 0.9 to 3.3 uA from a pin at vin
@@ -26,8 +26,13 @@ xoutbufp out_on out_off vin vin sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.
 * where the nfet is cut off at 1.62 V (3.1 kOhm at worst). The pfet is 0.25 um long because at 0.15 um it
 * leaks 48 nA/um with vsg at 0 at ff and 125 C, while from 0.35 um its threshold, raised by the well at vin,
 * leaves too little overdrive at -40 C.
-xfbn vfb fb_on atb vss sky130_fd_pr__nfet_01v8 w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xfbp vfb fb_off atb vin sky130_fd_pr__pfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* 200 kOhm on the vfb side keeps the tester's bus capacitance out of the loop. Straight on vfb (60 kOhm)
+* 100 pF made a pole near 25 kHz and left 29 deg at 50 mA; 100 kOhm left 50.4 deg at ff_hot and 1 mA;
+* 200 kOhm caps the lag at 8 deg and adds 0.12 mV of error into the 1 GOhm tester
+xfbiso1 vfb fbiso vss sky130_fd_pr__res_high_po_0p35 l=100
+xfbiso2 fbiso vfb_tap vss sky130_fd_pr__res_high_po_0p35 l=100
+xfbn vfb_tap fb_on atb vss sky130_fd_pr__nfet_01v8 w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xfbp vfb_tap fb_off atb vin sky130_fd_pr__pfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * OUTPUT TAP
 xoutn vsense out_on atb vss sky130_fd_pr__nfet_01v8 w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -89,6 +94,8 @@ xload36 vforce sink vss sky130_fd_pr__res_high_po_5p73 l=36.4
 * LOAD SWITCH
 * 640 um adds 1 to 3 Ohm and leaks 22 nA at ff and 125 C. Keep it at least 0.25 um long, because
 * at 0.15 and 0.18 um the nfet near zero vds finds no plain Newton solution at ff and -40 C.
-xloadswitch sink load_gate vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=64
+* Its source returns on vss_load, a ground pin of its own, so the 20 mA never flows in the quiet vss
+* that the divider and the gain stage refer to.
+xloadswitch sink load_gate vss_load vss sky130_fd_pr__nfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=64
 
 .ends ldo_test

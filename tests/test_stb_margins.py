@@ -109,7 +109,7 @@ def test_garbled_table_fails(tmp_path):
 
 def test_mismatched_frequencies_fail(tmp_path):
     write(tmp_path / "stb_tv0.dat", " frequency tvr tvi\n 1 2 3\n 2 2 3\n")
-    write(tmp_path / "stb_ti0.dat", " frequency tir tii load esr\n 1 2 3 1e-3 0.01\n 3 2 3 1e-3 0.01\n")
+    write(tmp_path / "stb_ti0.dat", " frequency tir tii load esr tap\n 1 2 3 1e-3 0.01 0\n 3 2 3 1e-3 0.01 0\n")
     with pytest.raises(ValueError):
         stb_margins.load_case(str(tmp_path), 0)
 
@@ -119,16 +119,16 @@ def test_main_fails_on_missing_cases(tmp_path, monkeypatch):
     assert stb_margins.main() == 1
 
 
-def write_case(folder, index, gain, load, esr):
+def write_case(folder, index, gain, load, esr, tap=0):
     ratio = 2 * gain + 1  # equal return ratios x give a loop gain of (x - 1) / 2
     with open(folder / f"stb_tv{index}.dat", "w") as handle:
         handle.write(" frequency tvr tvi\n")
         for f, x in zip(FREQ, ratio):
             handle.write(f" {f:.10e} {x.real:.10e} {x.imag:.10e}\n")
     with open(folder / f"stb_ti{index}.dat", "w") as handle:
-        handle.write(" frequency tir tii load esr\n")
+        handle.write(" frequency tir tii load esr tap\n")
         for f, x in zip(FREQ, ratio):
-            handle.write(f" {f:.10e} {x.real:.10e} {x.imag:.10e} {load} {esr}\n")
+            handle.write(f" {f:.10e} {x.real:.10e} {x.imag:.10e} {load} {esr} {tap}\n")
 
 
 def test_main_reports_an_open_no_load_loop_and_judges_the_rest(tmp_path, monkeypatch, capsys):
@@ -136,6 +136,7 @@ def test_main_reports_an_open_no_load_loop_and_judges_the_rest(tmp_path, monkeyp
     for index in range(1, 13):
         second = 3e4 if index == 7 else 1e6
         write_case(tmp_path, index, two_pole(1000, 100, second), 1e-3 * index, 0.01)
+    write_tap_cases(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert stb_margins.main() == 0
     out = capsys.readouterr().out
@@ -145,11 +146,54 @@ def test_main_reports_an_open_no_load_loop_and_judges_the_rest(tmp_path, monkeyp
     # 1000 x 100 Hz against a 30 kHz pole: crossover at 50.8 kHz, margin 30.66 degrees
     assert float(figures["pm_deg"]) == pytest.approx(30.66, abs=0.3)
     assert float(figures["pm_worst_load_ma"]) == pytest.approx(7)
+    # the tap cases are judged apart and do not enter pm_deg
+    assert float(figures["pm_fbtap_deg"]) == pytest.approx(TAP_PM, abs=0.3)
+
+
+# 1000 x 100 Hz against a 200 kHz pole: f^2 (1 + f^2 / 4e10) = 1e10 puts the crossover at 91.0 kHz,
+# for a margin of 180 - 89.94 - 24.5 = 65.6 degrees
+TAP_FC = math.sqrt((-4e10 + math.sqrt(16e20 + 16e20)) / 2)
+TAP_PM = 180 - math.degrees(math.atan(TAP_FC / 100)) - math.degrees(math.atan(TAP_FC / 2e5))
+
+
+def write_tap_cases(folder, order=(13, 14)):
+    write_case(folder, order[0], two_pole(1000, 100, 1e6), 1e-3, 0.01, tap=1)
+    write_case(folder, order[1], two_pole(1000, 100, 2e5), 50e-3, 0.01, tap=1)
+
+
+def test_tap_margin_is_the_least_in_either_order(tmp_path, monkeypatch, capsys):
+    for order in ((13, 14), (14, 13)):
+        for index in range(13):
+            write_case(tmp_path, index, two_pole(1000, 100, 1e7), 1e-3 * (index + 1), 0.01)
+        write_tap_cases(tmp_path, order)
+        monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+        assert stb_margins.main() == 0
+        figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+        assert float(figures["pm_fbtap_deg"]) == pytest.approx(TAP_PM, abs=0.5)
+        assert float(figures["pm_deg"]) > 85
+
+
+def test_missing_tap_cases_fail(tmp_path, monkeypatch):
+    for index in range(13):
+        write_case(tmp_path, index, two_pole(1000, 100, 1e7), 1e-3 * (index + 1), 0.01)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert stb_margins.main() == 1
+
+
+def test_garbled_tap_column_fails(tmp_path, monkeypatch):
+    for index in range(13):
+        write_case(tmp_path, index, two_pole(1000, 100, 1e7), 1e-3 * (index + 1), 0.01)
+    write_tap_cases(tmp_path)
+    write_case(tmp_path, 14, two_pole(1000, 100, 2e5), 50e-3, 0.01, tap=0.5)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError):
+        stb_margins.main()
 
 
 def test_main_fails_when_a_loaded_case_has_no_crossover(tmp_path, monkeypatch):
     for index in range(13):
         write_case(tmp_path, index, two_pole(1000, 100, 1e5), 1e-3 * (index + 1), 0.01)
+    write_tap_cases(tmp_path)
     write_case(tmp_path, 5, two_pole(0.5, 100, 1e5), 5e-3, 0.01)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(ValueError):

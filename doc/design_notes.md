@@ -9,3 +9,64 @@ The first simulation was the headroom chain at ss, 1.62 V and -40 C (bench `head
 Cause: a PMOS follower always puts the gate at least one Vsg above the gain stage's lowest output, and the slow, cold pfet threshold is too high for that.
 
 Fix: we took the plan's fallback, an NMOS pull-down driven by the gain stage, in its simplest low-impedance form. The buffer is an NMOS transconductor (nfet_01v8, 2 x 4/1 um) whose drain current is pulled out of a diode-connected replica of the pass finger (4 x 5/0.15 um, 1/400 of the pass). The gate node then sits one replica Vsg below VIN at every corner and load, and its impedance is 1/gm of the replica. The same run shows the chain closing at every corner: the gate reaches 0.51 V at ss_cold for 50 mA with ea_out at 1.07 V, and at ff_hot the pass is held to 1 mA with the gate at 1.79 V and ea_out at 0.44 V. The buffer draws 96 to 218 uA at 50 mA and nothing at no load. Because the buffer inverts, the gain stage takes vfb on the input that lowers ea_out, and Cz returns to vss.
+
+## The start-up pull-up fell outside the kit's length range
+
+The bias block's start-up needs a pull-up of well under 0.1 uA once the core runs. A single pfet_01v8 long enough for that is longer than the 20 um that the kit's model bins cover, and ngspice then has no model for it.
+
+Fix: three 0.42/20 um devices in series, gated from ngate.
+
+## bias_ok went high early on the supply ramp
+
+On a 100 us VIN ramp the comparator's output inverters followed VIN up while VIN was still below the nfet threshold, so bias_ok rose before the bias core carried any current and the test logic could switch the internal load on during start-up.
+
+Fix: skewed output inverters. The first has a wide short pull-up and a long narrow pull-down, so ok_n follows VIN at low supply, and the second has a strong pull-down that holds bias_ok low. Row bias_ok_low_before_start (bench `bias`) now reads 0.01 to 0.05 V at the five corners.
+
+## bias_ok pulsed at ff and 125 C
+
+At ff, 125 C and 1.62 V the comparator's copy of the unit current also carried the charging current of ngate, so bias_ok flagged half current a few microseconds before the core got there, then fell again.
+
+Fix: about 1 pF (22 x 22 um MIM) on the comparator node. Row bias_ok_holds reads at least 0.995 of VIN at the five corners.
+
+## The bias current moved with the supply
+
+With short core devices the drain-induced barrier lowering of the 4x side made the unit current follow the supply.
+
+Fix: 8/8 um nfet units in weak inversion and 4/4 um pfets, with rcore set to l = 55 um of res_high_po_0p35 (about 51 kOhm) for 1 uA at tt. The current runs from 0.75 to 1.46 uA per unit over the corners (bench `bias`), mostly from the resistor's spread.
+
+## The pin pull-downs had no operating point at ss and -40 C
+
+A single 0.42/20 um nfet from a test pin to vss, with its vds at 0, gave ngspice no operating point at ss and -40 C.
+
+Fix: two 0.5/20 um devices in series, held on from VIN. They sink 0.9 to 3.3 uA from a pin driven to VIN.
+
+## The internal load's strips were silently one
+
+ngspice drops m= on the kit's resistor subcircuit without a warning, so one res_high_po_5p73 instance with m = 36 draws the current of a single strip (0.56 mA) in place of 20 mA.
+
+Fix: 36 separate instances. The load switch is kept at l = 0.25 um, because at 0.15 and 0.18 um the nfet near zero vds found no plain Newton solution at ff and -40 C.
+
+## Phase margin at 1 mA and ff_hot was 50.0 degrees
+
+With Cz of four MIM units (39 pF) and Rz of 606 kOhm the lag zero sat at 6.7 kHz, only 1.5 times below the 1 mA crossover (9 to 11 kHz), so the stability bench read 49.97 degrees at ff_hot, 1 mA and 10 mOhm.
+
+Fix: eight units (79 pF), which puts the zero at 3.3 kHz. The same bench now reads 63.9 degrees there, and undershoot at ss_hot rose from 27.0 to 28.2 mV.
+
+## The tester's bus capacitance entered the loop
+
+With tm_fb set, the bus and the tester's cable (100 pF) hung on vfb through the tap alone. vfb sees 60 kOhm of divider, so this made a pole near 25 kHz, and the stability bench read 28.6 degrees at tt, 50 mA and 10 mOhm with the tap on.
+
+Fix: 200 kOhm (two res_high_po_0p35 units) in series with the tap on the vfb side. With 100 kOhm the least margin with the tap on was 50.4 degrees at ff_hot and 1 mA, with 200 kOhm it is 54.5. The resistor adds 0.12 mV of reading error into the 1 GOhm tester, against the 0.3 mV limit. Row phase_margin_fb_tap keeps the case.
+
+## The internal load's return moved VOUT
+
+The internal load and the divider bottom first shared the vss pin. With 50 mOhm of strap and 50 mOhm of bond in that return, switching the load on lowered vss inside the chip by 2 mV, VOUT followed, and the tester read 103 mV/A of load regulation at tt on the bus (bench `testbus`, with the load moved back onto the shared return).
+
+Fix: the load switch returns on a pin of its own, vss_load, and every other block returns on the quiet vss. The same bench reads 2.5 to 3.8 mV/A at the five corners (row testbus_load_reg).
+
+## Bench lessons
+
+- The supply in a deck must have a DC value as well as its ramp, because a supply written as a PWL alone is 0 V at the operating point.
+- Corner parameters such as `{vdd}` are not visible inside `.control`, so the decks copy them into vectors with `.csparam`.
+- A vector created inside a loop after an analysis lives in that analysis's plot and is gone after the next one, so loop vectors are created before the first analysis.
+- The stability script first treated every case alike. At no load and 125 C the pass leakage (about 110 uA at ff_hot) exceeds what the divider draws, the loop sits against its limit and its gain never reaches one, so the script failed the whole bench. The no-load case is now reported and not judged.
