@@ -1,7 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below is a failing case they worked through by hand, with the fix taken and the test or run that covers it. The status column says what the covering run shows now; figures come from the run named in the README's results table.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below is a failing case worked through by hand, with the fix taken and the test or run that covers it. The plan was reviewed again, in the same way, each time the design changed it. The status column says what the covering run shows now. Figures come from the sign-off run named in the README's results table and are schematic figures.
+
+First review of the plan
+------------------------
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +21,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - serious
      - Pair of at least 600 um2 per side, long low-gm/I folding sinks and mirror of at least 200 um2 each, res_high_po_1p41 divider units, 4-sigma budget in quadrature (0.97 %).
      - Row total_error (20 samples, five corners); row ea_offset_sigma of the gain-stage bench ``ea``; the model's 4-sigma budget (not built yet).
-     - STATUS_R1
+     - Met on the schematic: total_error 0.26 % at worst over five corners and 20 samples each; ea_offset_sigma 0.60 to 0.61 mV against the 0.70 mV budget. The model is not built yet (pending).
    * - R2
      - 1 um res_high_po units extract as no device, so the drawn core can never match its schematic.
      - serious
@@ -30,34 +33,126 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - serious
      - Kelvin sense at the vout pin: pass drain and internal load on their own force wires, divider top and VOUT tap on the sense wires, separate sense and force ports on ``ldo_test``, wire resistances named in ``ldo_reg``.
      - Rows load_reg and testbus_out, with the named wire resistances in the netlist.
-     - STATUS_R3
+     - Met on the schematic: load_reg 1.7 to 3.1 mV/A, testbus_out at most 0.004 mV, and the tester's reading testbus_load_reg 2.5 to 3.8 mV/A (R17).
    * - R4
      - Rz of 2.5 MOhm and the follower's Cgs merged the ea_out and gate poles into a complex pair near 1 to 1.5 MHz; a Cff above the input capacitance raised the feedback factor; phase margin at ff_cold came to 47 to 57 degrees.
      - serious
      - Rz near 1 MOhm of res_high_po_0p35, Cff equal to the pair's input capacitance, target 55 degrees, the worst case checked at ff_cold, 50 mA and 200 mOhm. The follower has since been replaced (R9), which removes the Cgs coupling between the two poles.
      - Row phase_margin (loads 1 to 50 mA, ESR esr_lo to esr_hi, 10 Hz to 100 MHz, five corners) and row undershoot.
-     - STATUS_R4
+     - Met on the schematic: phase_margin 63.9 degrees at worst, at ff_hot, 1 mA and 10 mOhm (the lowest case moved to light load with the replica buffer); gain margin at least 23.7 dB; undershoot at most 28.2 mV.
    * - R5
      - At ss and -40 C the pair's sources sit near 1.27 V and the follower's Vsg rises, so the gate cannot fall below about 0.8 V and the pass device may not carry 50 mA.
      - serious
      - Long tail device with Vdsat at most 0.15 V; the headroom chain simulated first; the plan's fallback taken, an NMOS pull-down from the gain stage (R9).
      - Bench ``headroom`` (first run, recorded in the design notes); rows dc, function and startup at ss_cold.
-     - STATUS_R5
+     - Closed: the headroom run puts the gate at 0.51 V for 50 mA at ss_cold with ea_out at 1.07 V; dc, function and startup are met at ss_cold.
    * - R6
      - At no load the crossover falls below the lag zero and the phase margin is 10 to 25 degrees, with ringing for milliseconds.
      - minor
      - No-load margin printed by the stability bench; the iq bench starts from the operating point and checks the bias is alive; the testbus bench applies iload_lo; the datasheet states 1 mA as the least load for the specified stability.
      - Figure stb.pm_noload_deg; benches iq and testbus.
-     - STATUS_R6
+     - Open: pm_noload_deg is 4.9 (tt), 7.4 (ss_cold), 91 (ss_hot) and -3.6 degrees (ff_cold), and at ff_hot the loop has no crossover (R9). The 30 degree target of the plan is not reached; the datasheet states 1 mA as the least load.
    * - R7
      - With Cz returned to ground behind a follower, PSRR at 100 kHz and 50 mA was about 23 dB against the 40 dB stretch row.
      - minor
      - Planned: Cz and the follower's source to VIN. With the replica buffer (R9) the gate is held one replica Vsg below VIN, so ea_out and Cz are referred to vss instead.
      - Stretch row psrr.
-     - STATUS_R7
+     - Missed (stretch, listed): psrr 34.4 to 39.4 dB over the corners (R14).
    * - R8
      - 1/gm under 4 kOhm at 10 uA is at the weak-inversion ceiling, and a 10/4 pair at 1 uA gives about 58 dB and 12.6 mV/A.
      - minor
      - Gain-stage pair wide enough for weak inversion near 2 uA, output resistance well above 50 MOhm, at least 62 dB at every corner. The follower is gone (R9).
      - Row load_reg at five corners; rows ea_gain and the loop's DC gain printed by stb.
-     - STATUS_R8
+     - Met on the schematic: ea_gain 68.2 dB at worst (ss_hot), loop DC gain at least 71 dB, load_reg at most 3.1 mV/A.
+
+Review of the plan as changed by the first build
+------------------------------------------------
+
+The headroom fallback (NMOS transconductor into a pass replica, Cz to vss) was reviewed against the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 20 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R9
+     - At no load and 125 C the pass leakage (about 110 uA at ff_hot) exceeds the divider current, and the replica diode cannot pull the gate above one replica Vsg below VIN, so VOUT rises towards VIN. At ss_hot the gain stage's output floor gives a smaller rise.
+     - serious
+     - None in the circuit yet. The datasheet states 1 mA as the least load, over which every row holds. A gate pull-up or a leakage-tracking bleeder is the candidate fix.
+     - Figure iq.vout_noload_v at every corner.
+     - Open (listed): vout_noload_v reads 1.96 V at ff_hot and 1.205 V at ss_hot, 1.2 V elsewhere.
+   * - R10
+     - With the lag zero near the light-load crossover, the no-load phase margin is 5 to 23 degrees.
+     - serious
+     - As R6: the margin is printed and 1 mA is the stated least load.
+     - Figure stb.pm_noload_deg.
+     - Open, with R6.
+   * - R11
+     - At ss_hot with the gain above the lag zero at the low end of its range, the gain-stage plateau of the undershoot grows toward the 40 mV limit.
+     - serious
+     - Gain above the lag zero kept near 29 dB (gm x Rz near 28) at every corner.
+     - Row undershoot at five corners; hf_gain_db printed by bench ``ea``.
+     - Met on the schematic: 28.2 mV at ss_hot; hf_gain_db 27.4 to 31.1 dB.
+   * - R12
+     - A pfet_01v8 mirror needs 1.24 V of Vsg at ss_cold and leaves the folded cascode no room.
+     - serious
+     - lvt mirror with 92 kOhm of degeneration and a shifted cascode bias.
+     - Row ea_gain and bench ``dc`` at ss_cold.
+     - Met on the schematic: ea_gain 77.7 dB at ss_cold.
+   * - R13
+     - At ss_hot the gain stage's output resistance falls and load regulation rises.
+     - minor
+     - At least 62 dB of gain-stage gain at every corner.
+     - Row load_reg.
+     - Met on the schematic: 3.1 mV/A at ss_hot.
+   * - R14
+     - The pass device's output conductance at 50 mA sets PSRR at 100 kHz near 33 to 38 dB.
+     - minor
+     - None yet; the row is a stretch row.
+     - Stretch row psrr.
+     - Missed (stretch, listed): 34.4 dB at ff_cold.
+   * - R15
+     - The replica ratio runs from 193 to 1289 over load and corner, and the gate pole falls to about 0.3 MHz at ff_hot and 1 mA, not the plan's 1 MHz.
+     - minor
+     - Figures of the plan corrected; the gate pole is counted in the stability run.
+     - Row phase_margin at ff_hot.
+     - Met on the schematic: 63.9 degrees at ff_hot, 1 mA.
+
+Second review of the plan
+-------------------------
+
+These cases were worked from the plan and the specification without simulation. Each held when simulated on the first build.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 20 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R16
+     - With tm_fb set, 100 pF of tester bus on vfb (60 kOhm of divider) makes a pole near 25 kHz inside the loop, and the stability bench ran with the taps off. Simulated: 28.6 degrees at tt, 50 mA and 10 mOhm.
+     - serious
+     - 200 kOhm in series with the feedback tap on the vfb side; the stability bench also runs with the tap on into 100 pF.
+     - Row phase_margin_fb_tap (1 and 50 mA, 10 mOhm, five corners); row testbus_fb for the added error.
+     - Met on the schematic: 54.5 degrees at ff_hot, 1 mA; testbus_fb at most 0.13 mV.
+   * - R17
+     - The internal load and the divider bottom shared vss, so switching the load on moved VOUT by the return drop and the tester read extra load regulation while testbus_out and load_reg both passed. Simulated with 100 mOhm of shared return: 103 mV/A on the bus at tt.
+     - serious
+     - The internal load returns on a pin of its own (vss_load), the divider and every other block on the quiet vss; both returns are named wires in ``ldo_reg``, with 50 mOhm of bond on each pin in the testbus bench.
+     - Row testbus_load_reg (the tester's reading, 20 mV/A).
+     - Met on the schematic: 2.5 to 3.8 mV/A.
+   * - R18
+     - No figure measured the internal load current, so a load that never turned on passed every row and left the tester nothing to read.
+     - serious
+     - The testbus bench takes the load current as the change in supply current, as the tester does.
+     - Row testbus_load (15 to 25 mA, five corners, 20 samples).
+     - Met on the schematic: 16.1 to 23.8 mA.

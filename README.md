@@ -31,7 +31,7 @@ The design's own technique is the coupled divider. The divider units and the lar
 | ldo_bias | spice/ldo_bias.spice | self-biased beta multiplier, start-up, mirrors, bias_ok comparator |
 | ldo_test | spice/ldo_test.spice | two transmission-gate taps onto ATB, their drivers, the switchable 20 mA load, pin pull-downs |
 | ldo_test_ctrl | spice/ldo_test_ctrl.spice | test-mode logic from sky130_fd_sc_hd cells on VIN |
-| ldo_reg | spice/ldo_reg.spice | the blocks joined, with the named force and sense wire loads; the sense input is a port of its own |
+| ldo_reg | spice/ldo_reg.spice | the blocks joined, with the named force, sense and ground-return wire loads; the sense input is a port of its own |
 | ldo_top | spice/ldo_top.spice | ldo_reg with its sense input tied to the vout pin |
 
 ## Pins
@@ -39,10 +39,11 @@ The design's own technique is the coupled divider. The divider units and the lar
 | pin | direction | range | function |
 |---|---|---|---|
 | vin | supply | 1.62 to 1.98 V | input supply, also the logic supply |
-| vss | ground | 0 V | |
+| vss | ground | 0 V | quiet ground of the divider, gain stage, bias, buffer and logic |
+| vss_load | ground | 0 V | return of the internal 20 mA test load alone |
 | vout | output | 1.2 V, 1 to 50 mA | to the external 4.7 uF capacitor; also the sense point |
 | vref | input | 0.6 V | reference from the bench through rref |
-| atb | analog | 0 to vin | analog test bus, read by a 1 GOhm tester input |
+| atb | analog | 0 to vin | analog test bus, read by a 1 GOhm tester input with up to 100 pF of bus and cable |
 | tm_fb, tm_out, tm_load | input | VIN logic, pulled down | test-mode pins |
 
 | tm_fb | tm_out | tm_load | on the bus | internal load |
@@ -52,7 +53,9 @@ The design's own technique is the coupled divider. The divider units and the lar
 | 0 | 1 | x | vout (sense) | tm_load |
 | 1 | 1 | x | nothing | tm_load |
 
-Every output of the logic is held at 0 while bias_ok is low.
+Every output of the logic is held at 0 while bias_ok is low. The tester reads the offset as V(atb) minus VREF with tm_fb set, and the load regulation from V(atb) with tm_out set and tm_load off and on, taking the load current from the change in supply current. The feedback tap reaches the bus through 200 kOhm, so the bus capacitance stays out of the loop.
+
+The regulator is specified from 1 mA to 50 mA. At no load and 125 C the pass device's leakage lifts VOUT (1.96 V at ff_hot), and the no-load phase margin is low, so the load must never fall below 1 mA.
 
 ## Results
 
@@ -72,7 +75,7 @@ Both stop with a message when `PDK_ROOT` or `signoff` is missing. A whole sign-o
 | folder | contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block, and the two levels above them |
-| benches/ | ngspice decks, one a bench, and the stability bench's loop-gain script |
+| benches/ | ngspice decks, one a bench, and the stability bench's loop-gain script (`stb_margins.py`) |
 | signoff/ | the locked limits, the configuration and the pending list |
 | tests/ | unit tests of the project's own measurement code |
 | doc/ | design review, design notes |
