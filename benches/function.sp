@@ -7,6 +7,8 @@ rvin vin_src vin 0.05
 vvref vref_src 0 {vref}
 rref vref_src vref {rref}
 rtester atb 0 {rtester}
+* tester bus and cable, as the datasheet states
+cbus atb 0 100p
 
 xdut vin 0 0 vout vref atb tm_fb tm_out tm_load ldo_top
 resr vout vcap {esr_lo}
@@ -17,9 +19,10 @@ rload vout 0 {2*vref/iload_lo}
 iload vout 0 pwl(0 0 400u 0 {400u+tedge} {iload_hi-iload_lo} 700u {iload_hi-iload_lo} {700u+tedge} 0)
 
 * TEST PINS FROM THE TESTER THROUGH 1 KOHM, 100 NS EDGES
-* fb tap 1000-1300 us, out tap 1300-1600 us, internal load 1600-1900 us
-vtmfb fb_src 0 pwl(0 0 1000u 0 1000.1u {vdd} 1300u {vdd} 1300.1u 0)
-vtmout out_src 0 pwl(0 0 1300u 0 1300.1u {vdd} 1600u {vdd} 1600.1u 0)
+* bus precharge (code 11) 1000-1050 us, fb tap 1050-1300 us, precharge again for 1 us,
+* out tap 1301-1600 us, internal load 1600-1900 us
+vtmfb fb_src 0 pwl(0 0 1000u 0 1000.1u {vdd} 1301u {vdd} 1301.1u 0)
+vtmout out_src 0 pwl(0 0 1000u 0 1000.1u {vdd} 1050u {vdd} 1050.1u 0 1300u 0 1300.1u {vdd} 1600u {vdd} 1600.1u 0)
 vtmload load_src 0 pwl(0 0 1600u 0 1600.1u {vdd} 1900u {vdd} 1900.1u 0)
 rtmfb fb_src tm_fb 1k
 rtmout out_src tm_out 1k
@@ -65,5 +68,15 @@ while k < 7
   let k = k + 1
 end
 echo "vout_err_pct = $&worst"
+
+* VOUT THROUGH THE TAP CHANGES
+* every point from the first test code to the end of the out tap, settled or not
+meas tran tmlo min v(vout) from=1000u to=1600u
+meas tran tmhi max v(vout) from=1000u to=1600u
+let dev = 1e3 * abs(tmlo - target)
+if 1e3 * abs(tmhi - target) > dev
+  let dev = 1e3 * abs(tmhi - target)
+end
+echo "tap_dev_mv = $&dev"
 .endc
 .end

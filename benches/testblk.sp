@@ -13,19 +13,20 @@ vatb atb 0 0.6
 * TEST BLOCK CONTROLS
 vfbtap fb_tap 0 0
 vouttap out_tap 0 0
+vpretap pre_tap 0 0
 vloadon load_on 0 0
 vtmfb tm_fb 0 0
 vtmout tm_out 0 0
 vtmload tm_load 0 0
 
-xtest vin 0 0 vsense vforce vfb atb tm_fb tm_out tm_load fb_tap out_tap load_on ibp_load ldo_test
+xtest vin 0 0 vsense vforce vfb atb tm_fb tm_out tm_load fb_tap out_tap pre_tap load_on ibp_load ldo_test
 
 * LOGIC UNDER TEST
 vcfb cfb 0 0
 vcout cout 0 0
 vcload cload 0 0
 vcbias cbias 0 0
-xctrl vin 0 cfb cout cload cbias cfbtap couttap cloadon ldo_test_ctrl
+xctrl vin 0 cfb cout cload cbias cfbtap couttap cpretap cloadon ldo_test_ctrl
 
 .control
 set num_threads=1
@@ -61,6 +62,24 @@ op
 let r = max(0.01 / abs(i(vatb)), $ron_out)
 set ron_out = "$&r"
 alter vouttap dc = 0
+
+* BUS PRECHARGE LEVEL
+* open-circuit level and source resistance from the bus current at two bus voltages
+alter vpretap dc = $high
+alter vatb dc = 0.55
+op
+let i1 = i(vatb)
+set prei1 = "$&i1"
+alter vatb dc = 0.65
+op
+let rpre = 0.1 / ($prei1 - i(vatb))
+let level = 0.55 + $prei1 * rpre
+let err = (level - 0.5 * v(vforce)) * 1e3
+set pre_err = "$&err"
+let rpre = rpre * 1e-3
+set pre_kohm = "$&rpre"
+alter vpretap dc = 0
+alter vatb dc = 0.6
 
 * OFF LEAKAGE, BUS AT EITHER RAIL
 alter vatb dc = 0
@@ -120,21 +139,27 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   set wantout = "$&want"
   let want = bload * bbias
   set wantload = "$&want"
+  let want = bfb * bout * bbias
+  set wantpre = "$&want"
   op
   let gotfb = v(cfbtap) gt $high / 2
   let gotout = v(couttap) gt $high / 2
   let gotload = v(cloadon) gt $high / 2
-  let e = $errors + abs(gotfb - $wantfb) + abs(gotout - $wantout) + abs(gotload - $wantload)
+  let gotpre = v(cpretap) gt $high / 2
+  let e = $errors + abs(gotfb - $wantfb) + abs(gotout - $wantout) + abs(gotload - $wantload) + abs(gotpre - $wantpre)
   set errors = "$&e"
   let b = $badlevel + (abs(v(cfbtap) - gotfb * $high) gt 0.1 * $high)
   let b = b + (abs(v(couttap) - gotout * $high) gt 0.1 * $high)
   let b = b + (abs(v(cloadon) - gotload * $high) gt 0.1 * $high)
+  let b = b + (abs(v(cpretap) - gotpre * $high) gt 0.1 * $high)
   set badlevel = "$&b"
 end
 
 echo "ron_fb_ohm = $ron_fb"
 echo "ron_out_ohm = $ron_out"
 echo "rseries_fb_kohm = $rseries_fb"
+echo "pre_level_err_mv = $pre_err"
+echo "pre_kohm = $pre_kohm"
 echo "leak_fb_na = $leak_fb"
 echo "leak_out_na = $leak_out"
 let worst = max($ron_fb, $ron_out)

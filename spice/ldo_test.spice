@@ -1,4 +1,4 @@
-.subckt ldo_test vin vss vss_load vsense vforce vfb atb tm_fb tm_out tm_load fb_tap out_tap load_on ibp_load
+.subckt ldo_test vin vss vss_load vsense vforce vfb atb tm_fb tm_out tm_load fb_tap out_tap pre_tap load_on ibp_load
 
 * PIN PULL-DOWNS
 * two 0.5 by 20 um devices in series, held on from vin, sink 0.9 to 3.3 uA from a pin at vin
@@ -37,6 +37,15 @@ xfbp vfb_tap fb_off atb vin sky130_fd_pr__pfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd
 * OUTPUT TAP
 xoutn vsense out_on atb vss sky130_fd_pr__nfet_01v8 w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xoutp vsense out_off atb vin sky130_fd_pr__pfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* BUS PRECHARGE
+* Closing the feedback tap onto a bus at 0 V drew 60 pC out of vfb and lifted VOUT by 250 mV for 2 ms.
+* In code 11 a coarse 2:1 divider on the force wire brings the bus to about 0.6 V first, within
+* a few mV, so the feedback tap then moves almost no charge. It draws 6 uA only while selected.
+xpretop vforce pre_mid vss sky130_fd_pr__res_high_po_0p35 l=100
+xprebottom pre_mid pre_low vss sky130_fd_pr__res_high_po_0p35 l=100
+xpreswitch pre_low pre_tap vss_load vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpregate pre_mid pre_tap atb vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * LOAD SWITCH DRIVER
 * second stage four times wider, for the 1.5 pF switch gate
