@@ -156,3 +156,55 @@ These cases were worked from the plan and the specification without simulation. 
      - The testbus bench takes the load current as the change in supply current, as the tester does.
      - Row testbus_load (15 to 25 mA, five corners, 20 samples).
      - Met on the schematic: 16.1 to 23.8 mA.
+
+Review of the plan with tap isolation and a separate load return
+----------------------------------------------------------------
+
+The plan as changed by the second review's fixes (200 kOhm feedback-tap isolation, internal load on vss_load) was reviewed again from the specification alone. The reviewer worked its cases by hand and on single-block simulations. The gain-stage case was worked on a pfet_01v8 mirror, where the built stage uses an lvt mirror, so its numbers were checked again on the built circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 20 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R19
+     - At ss_hot and 50 mA, ea_out must sit near 1.04 V, and with the pair's offset a sample needs up to 1.07 V, close to the top of the range over which the gain stage keeps 62 dB. A sample past that top loses gain and load regulation.
+     - minor
+     - None in the circuit yet. A wider buffer transconductor would lower the ea_out needed for 50 mA. Row ea_gain now judges every mismatch sample at every corner, at 1 and 50 mA.
+     - Row ea_gain (20 samples, five corners); figures ea_50ma_v and ea_max_62db_v of bench ``ea``.
+     - Met on the schematic with thin margin: at ss_hot the least gain over 20 samples is 64.3 dB, with ea_out at 50 mA up to 1.055 V against a 62 dB range top of 1.05 to 1.10 V.
+   * - R20
+     - If the loop gain fell to 62 dB at 50 mA, the tester's chord from load off to load on could read more than 20 mV/A.
+     - minor
+     - Loop gain at least 71 dB at every corner; the tester's reading is a row of its own.
+     - Row testbus_load_reg.
+     - Met on the schematic: 2.5 to 3.8 mV/A.
+   * - R21
+     - The feedback tap closes onto a bus and cable that hold 0 V. The 60 pC drawn from vfb through the isolation resistor lifts VOUT by about 250 mV for about 2 ms, and a tester reading at 200 us is off by about 100 mV. Simulated on the first build: 250 mV, and the function row read 16.8 %.
+     - serious
+     - Code 11 precharges the bus to half of VOUT before the tester selects code 10, and the tester's sequence passes through code 11 for at least 50 us.
+     - Row test_tap_vout (bench ``function`` with 100 pF of bus), row test_precharge_level, and the planted fault with the precharge gate wired to vss.
+     - Met on the schematic: VOUT moves 0.19 to 0.39 mV over the tap changes, and the bus is within 1.1 to 3.3 mV of half VOUT in code 11.
+   * - R22
+     - The plan's undershoot estimate leaves out the ESR drop and the gate slew at 1 mA, so it may be low.
+     - minor
+     - The step bench measures both ESR ends.
+     - Row undershoot.
+     - Met on the schematic: 28.2 mV at worst (ss_hot) against 40 mV.
+   * - R23
+     - With the tap on, the isolation resistor and 100 pF still cost about 10 degrees at 1 mA.
+     - minor
+     - 200 kOhm of isolation; the stability bench runs with the tap on at 1 and 50 mA.
+     - Row phase_margin_fb_tap.
+     - Met on the schematic: 54.5 degrees at ff_hot, 1 mA.
+   * - R24
+     - The iq bench runs at no load, where the loop has only a few degrees of margin, so a ringing loop could spoil the current reading.
+     - minor
+     - The iq bench starts from the operating point and takes the current from a settled transient; the no-load margin stays open with R6 and R10.
+     - Row iq; figure stb.pm_noload_deg.
+     - Met on the schematic for iq (32.8 uA at worst, ff_hot); the no-load margin is open with R6.

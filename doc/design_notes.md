@@ -64,6 +64,12 @@ The internal load and the divider bottom first shared the vss pin. With 50 mOhm 
 
 Fix: the load switch returns on a pin of its own, vss_load, and every other block returns on the quiet vss. The same bench reads 2.5 to 3.8 mV/A at the five corners (row testbus_load_reg).
 
+## Closing the feedback tap kicked VOUT
+
+The bus (100 pF of bus and cable) sits at whatever it last held, often 0 V. Closing the feedback tap onto it drew about 60 pC out of vfb through the 200 kOhm isolation, and the loop answered by lifting VOUT by about 250 mV for some 2 ms (bench `function`, before the fix). A tester reading at 200 us would have been off by about 100 mV, and the function row read 16.8 % over the tap change.
+
+Fix: code 11, which selects neither tap, now precharges the bus to half of VOUT through a coarse 100 k + 100 k divider on the force wire, switched to vss_load and joined to the bus by a small nfet. The tester holds code 11 for at least 50 us before code 10. The move of VOUT over the tap changes is then 0.19 to 0.28 mV (row test_tap_vout), and the bus is brought within 1.6 to 3.2 mV of VFB (row test_precharge_level). These figures come from the benches `function` and `testblk` run at the five corners, schematic.
+
 ## Bench lessons
 
 - The supply in a deck must have a DC value as well as its ramp, because a supply written as a PWL alone is 0 V at the operating point.
