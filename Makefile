@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/ldo.toml
-TT_BENCHES := function dc stb step testbus iq startup psrr noise ea bias testblk headroom
+TT_BENCHES := function dc stb step testbus iq startup psrr noise ea bias testblk headroom testseq
 
 .PHONY: sim test unit signoff tools
 

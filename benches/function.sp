@@ -19,11 +19,11 @@ rload vout 0 {2*vref/iload_lo}
 iload vout 0 pwl(0 0 400u 0 {400u+tedge} {iload_hi-iload_lo} 700u {iload_hi-iload_lo} {700u+tedge} 0)
 
 * TEST PINS FROM THE TESTER THROUGH 1 KOHM, 100 NS EDGES
-* bus precharge (code 11) 1000-1050 us, fb tap 1050-1300 us, precharge again for 1 us,
-* out tap 1301-1600 us, internal load 1600-1900 us
-vtmfb fb_src 0 pwl(0 0 1000u 0 1000.1u {vdd} 1301u {vdd} 1301.1u 0)
-vtmout out_src 0 pwl(0 0 1000u 0 1000.1u {vdd} 1050u {vdd} 1050.1u 0 1300u 0 1300.1u {vdd} 1600u {vdd} 1600.1u 0)
-vtmload load_src 0 pwl(0 0 1600u 0 1600.1u {vdd} 1900u {vdd} 1900.1u 0)
+* fb tap 1000-1450 us (the bus precharged for its first 110 to 200 us), out tap 1450-1700 us,
+* internal load 1700-2000 us
+vtmfb fb_src 0 pwl(0 0 1000u 0 1000.1u {vdd} 1450u {vdd} 1450.1u 0)
+vtmout out_src 0 pwl(0 0 1450u 0 1450.1u {vdd} 1700u {vdd} 1700.1u 0)
+vtmload load_src 0 pwl(0 0 1700u 0 1700.1u {vdd} 2000u {vdd} 2000.1u 0)
 rtmfb fb_src tm_fb 1k
 rtmout out_src tm_out 1k
 rtmload load_src tm_load 1k
@@ -33,7 +33,7 @@ rtmload load_src tm_load 1k
 
 .control
 set num_threads=1
-tran 0.1u 2.1m 0 1u
+tran 0.1u 2.2m 0 1u
 if v(xdut.xreg.bias_ok)[length(time)-1] < okmin
   echo "function: bias block not alive at the end"
   quit 1
@@ -44,10 +44,10 @@ let stops = vector(7)
 let starts[0] = 350u
 let starts[1] = 650u
 let starts[2] = 950u
-let starts[3] = 1250u
-let starts[4] = 1550u
-let starts[5] = 1850u
-let starts[6] = 2050u
+let starts[3] = 1350u
+let starts[4] = 1650u
+let starts[5] = 1950u
+let starts[6] = 2150u
 let stops = starts + 50u
 let worst = 0
 let k = 0
@@ -71,12 +71,30 @@ echo "vout_err_pct = $&worst"
 
 * VOUT THROUGH THE TAP CHANGES
 * every point from the first test code to the end of the out tap, settled or not
-meas tran tmlo min v(vout) from=1000u to=1600u
-meas tran tmhi max v(vout) from=1000u to=1600u
+meas tran tmlo min v(vout) from=1000u to=1700u
+meas tran tmhi max v(vout) from=1000u to=1700u
 let dev = 1e3 * abs(tmlo - target)
 if 1e3 * abs(tmhi - target) > dev
   let dev = 1e3 * abs(tmhi - target)
 end
 echo "tap_dev_mv = $&dev"
+
+* TESTER'S READINGS, 400 US INTO CODE 10 AND 200 US INTO CODE 01
+let fbread = -1
+let vfbread = -1
+meas tran fbread find v(atb) at=1400u
+meas tran vfbread find v(xdut.xreg.vfb) at=1400u
+let outread = -1
+let voutread = -1
+meas tran outread find v(atb) at=1650u
+meas tran voutread find v(vout) at=1650u
+if fbread < 0 or vfbread < 0 or outread < 0 or voutread < 0
+  echo "function: no bus reading"
+  quit 1
+end
+let err = 1e3 * abs(fbread - vfbread)
+echo "fb_read_mv = $&err"
+let err = 1e3 * abs(outread - voutread)
+echo "out_read_mv = $&err"
 .endc
 .end

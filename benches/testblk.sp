@@ -14,19 +14,22 @@ vatb atb 0 0.6
 vfbtap fb_tap 0 0
 vouttap out_tap 0 0
 vpretap pre_tap 0 0
+* feedback-tap select: a 200 ns glitch at 1 us, then held from 10 to 400 us in the transient
+vfbsel fb_sel 0 dc 0 pwl(0 0 1u 0 1.01u {vdd} 1.21u {vdd} 1.22u 0 10u 0 10.01u {vdd} 400u {vdd} 400.01u 0)
 vloadon load_on 0 0
 vtmfb tm_fb 0 0
 vtmout tm_out 0 0
 vtmload tm_load 0 0
 
-xtest vin 0 0 vsense vforce vfb atb tm_fb tm_out tm_load fb_tap out_tap pre_tap load_on ibp_load ldo_test
+xtest vin 0 0 vsense vforce vfb atb tm_fb tm_out tm_load fb_sel fb_done fb_tap out_tap pre_tap load_on ibp_load ldo_test
 
 * LOGIC UNDER TEST
 vcfb cfb 0 0
 vcout cout 0 0
 vcload cload 0 0
 vcbias cbias 0 0
-xctrl vin 0 cfb cout cload cbias cfbtap couttap cpretap cloadon ldo_test_ctrl
+vcdone cdone 0 0
+xctrl vin 0 cfb cout cload cbias cdone cfbsel cfbtap couttap cpretap cloadon ldo_test_ctrl
 
 .control
 set num_threads=1
@@ -94,7 +97,16 @@ let l = max(abs(i(vvfb)) * 1e9, $leak_fb)
 set leak_fb = "$&l"
 let l = max(abs(i(vvsense)) * 1e9, $leak_out)
 set leak_out = "$&l"
+
+* OFF LEAKAGE INTO THE BUS AT BOTH READING LEVELS
+alter vatb dc = 1.2
+op
+let l = abs(i(vatb)) * 1e9
+set leak_bus = "$&l"
 alter vatb dc = 0.6
+op
+let l = max(abs(i(vatb)) * 1e9, $leak_bus)
+set leak_bus = "$&l"
 
 * INTERNAL LOAD
 alter vloadon dc = $high
@@ -117,14 +129,18 @@ op
 let ipd = max(max(-i(vtmfb), -i(vtmout)), -i(vtmload)) * 1e6
 set pulldown = "$&ipd"
 
-* MODE TABLE, INPUT CODE (tm_fb, tm_out, tm_load, bias_ok)
+* MODE TABLE, INPUT CODE (tm_fb, tm_out, tm_load, bias_ok, fb_done)
+alter vtmfb dc = 0
+alter vtmout dc = 0
+alter vtmload dc = 0
 set errors = 0
 set badlevel = 0
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let bfb = floor($code / 8)
-  let bout = floor($code / 4) - 2 * floor($code / 8)
-  let bload = floor($code / 2) - 2 * floor($code / 4)
-  let bbias = $code - 2 * floor($code / 2)
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  let bfb = floor($code / 16)
+  let bout = floor($code / 8) - 2 * floor($code / 16)
+  let bload = floor($code / 4) - 2 * floor($code / 8)
+  let bbias = floor($code / 2) - 2 * floor($code / 4)
+  let bdone = $code - 2 * floor($code / 2)
   let level = bfb * $high
   alter vcfb dc = $&level
   let level = bout * $high
@@ -133,27 +149,68 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vcload dc = $&level
   let level = bbias * $high
   alter vcbias dc = $&level
+  let level = bdone * $high
+  alter vcdone dc = $&level
   let want = bfb * (1 - bout) * bbias
+  set wantsel = "$&want"
+  let want = want * bdone
   set wantfb = "$&want"
+  set wantpre_fb = "$&want"
   let want = bout * (1 - bfb) * bbias
   set wantout = "$&want"
+  let want = bfb * bbias * (1 - $wantpre_fb)
+  set wantpre = "$&want"
   let want = bload * bbias
   set wantload = "$&want"
-  let want = bfb * bout * bbias
-  set wantpre = "$&want"
   op
-  let gotfb = v(cfbtap) gt $high / 2
-  let gotout = v(couttap) gt $high / 2
-  let gotload = v(cloadon) gt $high / 2
-  let gotpre = v(cpretap) gt $high / 2
-  let e = $errors + abs(gotfb - $wantfb) + abs(gotout - $wantout) + abs(gotload - $wantload) + abs(gotpre - $wantpre)
+  let wants = vector(5)
+  let wants[0] = $wantsel
+  let wants[1] = $wantfb
+  let wants[2] = $wantout
+  let wants[3] = $wantpre
+  let wants[4] = $wantload
+  let levels = vector(5)
+  let levels[0] = v(cfbsel)
+  let levels[1] = v(cfbtap)
+  let levels[2] = v(couttap)
+  let levels[3] = v(cpretap)
+  let levels[4] = v(cloadon)
+  let got = levels gt $high / 2
+  let miss = abs(got - wants)
+  let e = $errors + mean(miss) * length(miss)
   set errors = "$&e"
-  let b = $badlevel + (abs(v(cfbtap) - gotfb * $high) gt 0.1 * $high)
-  let b = b + (abs(v(couttap) - gotout * $high) gt 0.1 * $high)
-  let b = b + (abs(v(cloadon) - gotload * $high) gt 0.1 * $high)
-  let b = b + (abs(v(cpretap) - gotpre * $high) gt 0.1 * $high)
+  let off = abs(levels - got * $high) gt 0.1 * $high
+  let b = $badlevel + mean(off) * length(off)
   set badlevel = "$&b"
 end
+
+* FEEDBACK TAP DELAY
+tran 10n 420u
+let half = $high / 2
+let glitch = -1
+meas tran glitch max v(fb_done) from=1u to=9u
+if glitch < 0
+  echo "testblk: no fb_done reading over the glitch"
+  quit 1
+end
+let glitch = glitch / $high
+set delay_glitch = "$&glitch"
+let tdone = -1
+meas tran tdone when v(fb_done)=$&half rise=1 from=10u
+let tundone = -1
+meas tran tundone when v(fb_done)=$&half fall=1 from=400u
+if tdone < 10u
+  echo "testblk: fb_done never rose with code 10 selected"
+  quit 1
+end
+if tundone < 400u
+  echo "testblk: fb_done never fell after code 10"
+  quit 1
+end
+let tdone = (tdone - 10u) * 1e6
+set tap_delay = "$&tdone"
+let tundone = (tundone - 400u) * 1e6
+set tap_release = "$&tundone"
 
 echo "ron_fb_ohm = $ron_fb"
 echo "ron_out_ohm = $ron_out"
@@ -166,6 +223,10 @@ let worst = max($ron_fb, $ron_out)
 echo "ron_ohm = $&worst"
 let worst = max($leak_fb, $leak_out)
 echo "leak_na = $&worst"
+echo "leak_bus_na = $leak_bus"
+echo "tap_delay_us = $tap_delay"
+echo "tap_release_us = $tap_release"
+echo "delay_glitch_frac = $delay_glitch"
 echo "iload_ma = $iload"
 echo "iload_off_na = $iload_off"
 echo "switch_vds_mv = $switch_vds"

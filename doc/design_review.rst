@@ -187,9 +187,9 @@ The plan as changed by the second review's fixes (200 kOhm feedback-tap isolatio
    * - R21
      - The feedback tap closes onto a bus and cable that hold 0 V. The 60 pC drawn from vfb through the isolation resistor lifts VOUT by about 250 mV for about 2 ms, and a tester reading at 200 us is off by about 100 mV. Simulated on the first build: 250 mV, and the function row read 16.8 %.
      - serious
-     - Code 11 precharges the bus to half of VOUT before the tester selects code 10, and the tester's sequence passes through code 11 for at least 50 us.
+     - The bus is precharged to half of VOUT before the tap closes. This was first done in code 11 ahead of code 10, and is now done in code 10 itself until a delay lets the tap close (R26).
      - Row test_tap_vout (bench ``function`` with 100 pF of bus), row test_precharge_level, and the planted fault with the precharge gate wired to vss.
-     - Met on the schematic: VOUT moves 0.19 to 0.39 mV over the tap changes, and the bus is within 1.1 to 3.3 mV of half VOUT in code 11.
+     - Met on the schematic: VOUT moves 0.19 to 0.39 mV over the tap changes, and the precharge is within 1.1 to 3.3 mV of half VOUT.
    * - R22
      - The plan's undershoot estimate leaves out the ESR drop and the gate slew at 1 mA, so it may be low.
      - minor
@@ -208,3 +208,43 @@ The plan as changed by the second review's fixes (200 kOhm feedback-tap isolatio
      - The iq bench starts from the operating point and takes the current from a settled transient; the no-load margin stays open with R6 and R10.
      - Row iq; figure stb.pm_noload_deg.
      - Met on the schematic for iq (32.8 uA at worst, ff_hot); the no-load margin is open with R6.
+
+Review of the plan with the bus precharge
+-----------------------------------------
+
+The plan with the code-11 precharge and the replica buffer was reviewed again from the specification alone. The reviewer simulated the buffer, pass device and tap switches on the kit with a behavioural gain stage, so its figures stand for the plan's values and were checked again on the built circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 20 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R25
+     - The plan's polarity paragraph was written for the source follower. With the replica buffer a higher ea_out lowers the gate, so vfb taken on the side the plan names gives positive feedback, and VOUT runs away from 1.2 V.
+     - serious
+     - The built gain stage hangs its mirror diode on the reference side, so ea_out falls when vfb rises above vref and the loop is negative.
+     - Rows function, dc and load_reg, which a loop of the wrong sign cannot meet.
+     - Handled in the circuit: function at most 0.125 %, load_reg at most 3.1 mV/A.
+   * - R26
+     - Code 10 reached without code 11 (tm_fb held through power-up, 00 to 10, or 01 to 00 to 10) closed the tap onto a bus at 0 V or at VOUT. Simulated on the code-11 logic: VOUT moved by 150.6 mV at tt.
+     - serious
+     - The logic stays combinational. Selecting code 10 starts a delay in the test block (5.5 MOhm into 39 pF), the bus is precharged until it ends, and only then does the tap close. A latch armed by code 11 was tried first and dropped (design notes).
+     - Bench ``testseq`` (every way into code 10, a 200 ns glitch through 11, 10 after only 10 us of 11), rows test_sequence_vout, test_sequence_read, test_tap_delay and test_logic_table.
+     - Met on the schematic: VOUT moves at most 11.1 mV over the sequences, the reading is within 0.13 mV of vfb, and the delay is 112 to 193 us.
+   * - R27
+     - With a precharge a few mV off and the tester reading soon after the tap closes, the reading is still settling, and the plan's 1 nA off leakage per device would give up to 0.2 mV of error each through the 200 kOhm.
+     - minor
+     - The tester reads 400 us after selecting code 10. The precharge is judged against half of VOUT, and the total off leakage into the bus against 0.3 nA.
+     - Rows test_read_fb, test_read_out, test_sequence_read, test_precharge_level and test_bus_leak.
+     - Met on the schematic: readings within 0.13 mV (vfb) and 0.004 mV (vout), precharge within 3.3 mV, bus leakage at most 0.18 nA.
+   * - R28
+     - With the replica buffer ea_out swings 0.39 to 0.51 V from 1 to 50 mA, far more than the plan assumed. At the plan's floor of 27 dB above the lag zero the undershoot reaches the 40 mV limit at ss_hot and 10 mOhm. The buffer current at 50 mA is 218 uA at ss_cold, not 125 uA.
+     - serious
+     - The gain above the lag zero is kept near 29 dB at ss_hot. The buffer's comment gives its current over the corners.
+     - Row undershoot; hf_gain_db of bench ``ea``; ibuf_at_50ma_ua of bench ``headroom``.
+     - Met on the schematic: undershoot at most 28.2 mV (ss_hot), where hf_gain_db is 29.3 to 29.6 dB over 20 samples.

@@ -1,6 +1,6 @@
 .subckt ldo_buf vin vss ea_out gate
 * replica of the pass finger, 1/400 of its width: gate level tracks the pass at every corner
 xmr gate gate vin vin sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4
-* transconductor: 125 uA at 50 mA load with ea_out inside the gain stage range
+* transconductor: 95 to 218 uA at 50 mA load over the corners, with ea_out inside the gain stage range
 xmt gate ea_out vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
 .ends ldo_buf

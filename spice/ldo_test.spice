@@ -1,4 +1,4 @@
-.subckt ldo_test vin vss vss_load vsense vforce vfb atb tm_fb tm_out tm_load fb_tap out_tap pre_tap load_on ibp_load
+.subckt ldo_test vin vss vss_load vsense vforce vfb atb tm_fb tm_out tm_load fb_sel fb_done fb_tap out_tap pre_tap load_on ibp_load
 
 * PIN PULL-DOWNS
 * two 0.5 by 20 um devices in series, held on from vin, sink 0.9 to 3.3 uA from a pin at vin
@@ -40,12 +40,54 @@ xoutp vsense out_off atb vin sky130_fd_pr__pfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 p
 
 * BUS PRECHARGE
 * Closing the feedback tap onto a bus at 0 V drew 60 pC out of vfb and lifted VOUT by 250 mV for 2 ms.
-* In code 11 a coarse 2:1 divider on the force wire brings the bus to about 0.6 V first, within
-* a few mV, so the feedback tap then moves almost no charge. It draws 6 uA only while selected.
+* Before the tap closes, a coarse 2:1 divider on the force wire brings the bus to about 0.6 V, within
+* a few mV, so the tap then moves almost no charge. It draws 6 uA only while selected.
 xpretop vforce pre_mid vss sky130_fd_pr__res_high_po_0p35 l=100
 xprebottom pre_mid pre_low vss sky130_fd_pr__res_high_po_0p35 l=100
 xpreswitch pre_low pre_tap vss_load vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpregate pre_mid pre_tap atb vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* FEEDBACK TAP DELAY
+* fb_done rises about 150 us after code 10 is selected and falls at once when it is left. Until then
+* the bus is precharged, so the tap never closes onto a bus left at 0 V or at VOUT, and a glitch
+* through code 10 closes nothing. Because the selection waits for bias_ok, the same delay covers a
+* tester that holds tm_fb through power-up: VOUT has settled before the tap closes. The delay is
+* 27 units of the precharge divider's poly into four 9.8 pF MIM units, so it tracks the bus time
+* constant over the corners.
+xselinvn sel_off fb_sel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xselinvp sel_off fb_sel vin vin sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdelay01 fb_sel delay01 vss sky130_fd_pr__res_high_po_0p35 l=200
+xdelay02 delay01 delay02 vss sky130_fd_pr__res_high_po_0p35 l=200
+xdelay03 delay02 delay03 vss sky130_fd_pr__res_high_po_0p35 l=200
+xdelay04 delay03 delay04 vss sky130_fd_pr__res_high_po_0p35 l=200
+xdelay05 delay04 delay05 vss sky130_fd_pr__res_high_po_0p35 l=200
+xdelay06 delay05 delay06 vss sky130_fd_pr__res_high_po_0p35 l=200
+xdelay07 delay06 delay07 vss sky130_fd_pr__res_high_po_0p35 l=200
+xdelay08 delay07 delay08 vss sky130_fd_pr__res_high_po_0p35 l=200
+xdelay09 delay08 delay09 vss sky130_fd_pr__res_high_po_0p35 l=200
+xdelay10 delay09 delay10 vss sky130_fd_pr__res_high_po_0p35 l=200
+xdelay11 delay10 delay11 vss sky130_fd_pr__res_high_po_0p35 l=200
+xdelay12 delay11 delay12 vss sky130_fd_pr__res_high_po_0p35 l=200
+xdelay13 delay12 delay13 vss sky130_fd_pr__res_high_po_0p35 l=200
+xdelay14 delay13 delay14 vss sky130_fd_pr__res_high_po_0p35 l=200
+xdelay15 delay14 delay15 vss sky130_fd_pr__res_high_po_0p35 l=200
+xdelay16 delay15 delay16 vss sky130_fd_pr__res_high_po_0p35 l=200
+xdelay17 delay16 delay17 vss sky130_fd_pr__res_high_po_0p35 l=200
+xdelay18 delay17 delay18 vss sky130_fd_pr__res_high_po_0p35 l=200
+xdelay19 delay18 delay19 vss sky130_fd_pr__res_high_po_0p35 l=200
+xdelay20 delay19 delay20 vss sky130_fd_pr__res_high_po_0p35 l=200
+xdelay21 delay20 delay21 vss sky130_fd_pr__res_high_po_0p35 l=200
+xdelay22 delay21 delay22 vss sky130_fd_pr__res_high_po_0p35 l=200
+xdelay23 delay22 delay23 vss sky130_fd_pr__res_high_po_0p35 l=200
+xdelay24 delay23 delay24 vss sky130_fd_pr__res_high_po_0p35 l=200
+xdelay25 delay24 delay25 vss sky130_fd_pr__res_high_po_0p35 l=200
+xdelay26 delay25 delay26 vss sky130_fd_pr__res_high_po_0p35 l=200
+xdelay27 delay26 fb_done vss sky130_fd_pr__res_high_po_0p35 l=200
+xcdelay1 fb_done vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xcdelay2 fb_done vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xcdelay3 fb_done vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xcdelay4 fb_done vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xdischarge fb_done sel_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * LOAD SWITCH DRIVER
 * second stage four times wider, for the 1.5 pF switch gate

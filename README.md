@@ -29,8 +29,8 @@ The design's own technique is the coupled divider. The divider units and the lar
 | ldo_buf | spice/ldo_buf.spice | nfet_01v8 transconductor into a diode-connected replica of the pass finger |
 | ldo_pass | spice/ldo_pass.spice | pfet_01v8 pass device, 1600 x 5/0.15 um |
 | ldo_bias | spice/ldo_bias.spice | self-biased beta multiplier, start-up, mirrors, bias_ok comparator |
-| ldo_test | spice/ldo_test.spice | two transmission-gate taps onto ATB, their drivers, the bus precharge, the switchable 20 mA load, pin pull-downs |
-| ldo_test_ctrl | spice/ldo_test_ctrl.spice | test-mode logic from sky130_fd_sc_hd cells on VIN |
+| ldo_test | spice/ldo_test.spice | two transmission-gate taps onto ATB, their drivers, the bus precharge and the feedback tap's delay, the switchable 20 mA load, pin pull-downs |
+| ldo_test_ctrl | spice/ldo_test_ctrl.spice | combinational test-mode logic from sky130_fd_sc_hd cells on VIN |
 | ldo_reg | spice/ldo_reg.spice | the blocks joined, with the named force, sense and ground-return wire loads; the sense input is a port of its own |
 | ldo_top | spice/ldo_top.spice | ldo_reg with its sense input tied to the vout pin |
 
@@ -49,19 +49,19 @@ The design's own technique is the coupled divider. The divider units and the lar
 | tm_fb | tm_out | tm_load | on the bus | internal load |
 |---|---|---|---|---|
 | 0 | 0 | x | nothing | tm_load |
-| 1 | 0 | x | vfb, through 200 kOhm | tm_load |
+| 1 | 0 | x | precharged to half of VOUT, then vfb through 200 kOhm | tm_load |
 | 0 | 1 | x | vout (sense) | tm_load |
 | 1 | 1 | x | precharged to half of VOUT | tm_load |
 
-Every output of the logic is held at 0 while bias_ok is low. The feedback tap reaches the bus through 200 kOhm, so the bus capacitance stays out of the loop. Code 11 never joins vfb to vout. It drives the bus to about 0.6 V instead, so that the feedback tap draws almost no charge from vfb when it closes.
+Every output of the logic is held at 0 while bias_ok is low. The feedback tap reaches the bus through 200 kOhm, so the bus capacitance stays out of the loop. Code 11 never joins vfb to vout.
+
+Closing the feedback tap onto a bus at 0 V or at VOUT would move VOUT by up to 250 mV for some 2 ms. When code 10 is selected, the bus is therefore first driven to about 0.6 V, and the tap closes only 110 to 200 us later, when a delay in the test block has run out. Leaving code 10 resets the delay at once, so a glitch through code 10 closes nothing. Because the selection waits for bias_ok, a tester that holds tm_fb high through power-up is served in the same way, and VOUT has settled before the tap closes.
 
 The tester's sequence is:
 
-1. Code 11 for at least 50 us, then code 10. The offset is V(atb) minus VREF.
-2. Code 11, then code 01. VOUT is read on the bus with tm_load off and then on, and the load current is the change in supply current.
+1. Code 10, and read 400 us later. The offset is V(atb) minus VREF.
+2. Code 01, and read 200 us later, with tm_load off and then on. The load current is the change in supply current.
 3. Code 00 to leave the test mode.
-
-A tap must never be closed onto a bus that was not precharged. With 100 pF at 0 V the feedback tap lifts VOUT by about 250 mV for some 2 ms.
 
 The regulator is specified from 1 mA to 50 mA. At no load and 125 C the pass device's leakage lifts VOUT (1.96 V at ff_hot), and the no-load phase margin is low, so the load must never fall below 1 mA.
 

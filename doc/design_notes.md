@@ -66,9 +66,23 @@ Fix: the load switch returns on a pin of its own, vss_load, and every other bloc
 
 ## Closing the feedback tap kicked VOUT
 
-The bus (100 pF of bus and cable) sits at whatever it last held, often 0 V. Closing the feedback tap onto it drew about 60 pC out of vfb through the 200 kOhm isolation, and the loop answered by lifting VOUT by about 250 mV for some 2 ms (bench `function`, before the fix). A tester reading at 200 us would have been off by about 100 mV, and the function row read 16.8 % over the tap change.
+The bus (100 pF of bus and cable) sits at whatever it last held, often 0 V. Closing the feedback tap onto it drew about 60 pC out of vfb through the 200 kOhm isolation, and the loop answered by lifting VOUT by about 250 mV for some 2 ms (bench `function`, before the fix). A tester reading at 200 us would have been off by about 100 mV, and the function row read 16.8 %.
 
-Fix: code 11, which selects neither tap, now precharges the bus to half of VOUT through a coarse 100 k + 100 k divider on the force wire, switched to vss_load and joined to the bus by a small nfet. The tester holds code 11 for at least 50 us before code 10. The move of VOUT over the tap changes is then 0.19 to 0.28 mV (row test_tap_vout), and the bus is brought within 1.6 to 3.2 mV of VFB (row test_precharge_level). These figures come from the benches `function` and `testblk` run at the five corners, schematic.
+First fix: code 11, which selects neither tap, precharged the bus to half of VOUT through a coarse 100 k + 100 k divider on the force wire, switched to vss_load and joined to the bus by a small nfet, and the tester was to hold code 11 before code 10.
+
+## The precharge relied on the tester's sequence
+
+A review of the plan with the code-11 precharge pointed out that nothing made the tester pass through code 11. We simulated the sequences in a new bench (`testseq`) on that logic: code 10 held through power-up, 01 straight to 10, and 01 to 00 to 10 each closed the tap onto a bus at 0 V or at VOUT, and VOUT moved by 150.6 mV at tt.
+
+We then tried a set-reset latch of two nor2 cells, set in code 11 and cleared by tm_fb or bias_ok low. A glitch of 200 ns through code 11 set it, and VOUT dipped by 22.5 mV at tt. With a 37 us delay in front of its set input, the solver, in the kit's compatibility mode, left the held latch on its metastable point (both outputs near 0.79 V) after power-up at tt, and flipped it at an unrelated pin edge at ss_cold. An operating point has no history either, so the stability and test-bus benches could not put the latch in its state after code 11.
+
+Fix: the logic is combinational again. Selecting code 10 starts an RC delay in the test block (fb_done, 5.5 MOhm into 39 pF), during which the bus is precharged, and the feedback tap closes only when fb_done rises. The delay is discharged at once when code 10 is left, so a glitch closes nothing.
+
+## A short tap delay let power-up kick VOUT
+
+With a 37 us delay and tm_fb held high through power-up, the tap closed just after VOUT came into regulation, onto a bus that had been precharged from a VOUT still rising. VOUT rose by 98.9 mV at tt (bench `testseq`).
+
+Fix: the delay is 110 to 200 us over the corners (row test_tap_delay), so VOUT has settled before the tap closes, and the tester reads 400 us after selecting code 10. Over every sequence the bench runs, VOUT now moves by at most 11.1 mV (ff_hot, the tail of the start-up overshoot) and the reading is within 0.13 mV of vfb. These figures come from the benches `function`, `testseq` and `testblk` run at the five corners, schematic.
 
 ## Bench lessons
 
@@ -76,3 +90,4 @@ Fix: code 11, which selects neither tap, now precharges the bus to half of VOUT 
 - Corner parameters such as `{vdd}` are not visible inside `.control`, so the decks copy them into vectors with `.csparam`.
 - A vector created inside a loop after an analysis lives in that analysis's plot and is gone after the next one, so loop vectors are created before the first analysis.
 - The stability script first treated every case alike. At no load and 125 C the pass leakage (about 110 uA at ff_hot) exceeds what the divider draws, the loop sits against its limit and its gain never reaches one, so the script failed the whole bench. The no-load case is now reported and not judged.
+- signoff runs every deck in the kit's compatibility mode (hsa), which a deck run by hand does not get without the kit's spinit. A bench failure is reproduced by hand with that spinit copied to `.spiceinit` in the run folder.
