@@ -19,11 +19,11 @@ rload vout 0 {2*vref/iload_lo}
 iload vout 0 pwl(0 0 400u 0 {400u+tedge} {iload_hi-iload_lo} 700u {iload_hi-iload_lo} {700u+tedge} 0)
 
 * TEST PINS FROM THE TESTER THROUGH 1 KOHM, 100 NS EDGES
-* fb tap 1000-1450 us (the bus precharged for its first 110 to 200 us), out tap 1450-1700 us,
-* internal load 1700-2000 us
-vtmfb fb_src 0 pwl(0 0 1000u 0 1000.1u {vdd} 1450u {vdd} 1450.1u 0)
-vtmout out_src 0 pwl(0 0 1450u 0 1450.1u {vdd} 1700u {vdd} 1700.1u 0)
-vtmload load_src 0 pwl(0 0 1700u 0 1700.1u {vdd} 2000u {vdd} 2000.1u 0)
+* fb tap 1000-1550 us (the bus precharged for its first 110 to 200 us), out tap 1550-2900 us,
+* internal load 1800-2800 us
+vtmfb fb_src 0 pwl(0 0 1000u 0 1000.1u {vdd} 1550u {vdd} 1550.1u 0)
+vtmout out_src 0 pwl(0 0 1550u 0 1550.1u {vdd} 2900u {vdd} 2900.1u 0)
+vtmload load_src 0 pwl(0 0 1800u 0 1800.1u {vdd} 2800u {vdd} 2800.1u 0)
 rtmfb fb_src tm_fb 1k
 rtmout out_src tm_out 1k
 rtmload load_src tm_load 1k
@@ -33,21 +33,21 @@ rtmload load_src tm_load 1k
 
 .control
 set num_threads=1
-tran 0.1u 2.2m 0 1u
+tran 0.1u 3.1m 0 1u
 if v(xdut.xreg.bias_ok)[length(time)-1] < okmin
   echo "function: bias block not alive at the end"
   quit 1
 end
-* settled windows: 1 mA, 50 mA, 1 mA, fb tap, out tap, internal load, normal again
+* settled windows: 1 mA, 50 mA, 1 mA, fb tap, out tap, out tap with the internal load, normal again
 let starts = vector(7)
 let stops = vector(7)
 let starts[0] = 350u
 let starts[1] = 650u
 let starts[2] = 950u
-let starts[3] = 1350u
-let starts[4] = 1650u
-let starts[5] = 1950u
-let starts[6] = 2150u
+let starts[3] = 1450u
+let starts[4] = 1745u
+let starts[5] = 2750u
+let starts[6] = 3050u
 let stops = starts + 50u
 let worst = 0
 let k = 0
@@ -71,30 +71,51 @@ echo "vout_err_pct = $&worst"
 
 * VOUT THROUGH THE TAP CHANGES
 * every point from the first test code to the end of the out tap, settled or not
-meas tran tmlo min v(vout) from=1000u to=1700u
-meas tran tmhi max v(vout) from=1000u to=1700u
+meas tran tmlo min v(vout) from=1000u to=1800u
+meas tran tmhi max v(vout) from=1000u to=1800u
 let dev = 1e3 * abs(tmlo - target)
 if 1e3 * abs(tmhi - target) > dev
   let dev = 1e3 * abs(tmhi - target)
 end
 echo "tap_dev_mv = $&dev"
 
-* TESTER'S READINGS, 400 US INTO CODE 10 AND 200 US INTO CODE 01
+* TESTER'S READINGS
+* offset 500 us into code 10, VOUT 245 us into code 01, and VOUT again 1 ms after the internal
+* load is switched on, with the load current from the change in supply current
 let fbread = -1
 let vfbread = -1
-meas tran fbread find v(atb) at=1400u
-meas tran vfbread find v(xdut.xreg.vfb) at=1400u
+meas tran fbread find v(atb) at=1500u
+meas tran vfbread find v(xdut.xreg.vfb) at=1500u
 let outread = -1
 let voutread = -1
-meas tran outread find v(atb) at=1650u
-meas tran voutread find v(vout) at=1650u
-if fbread < 0 or vfbread < 0 or outread < 0 or voutread < 0
+let supplyoff = 1
+meas tran outread find v(atb) at=1795u
+meas tran voutread find v(vout) at=1795u
+meas tran supplyoff find i(vvin) at=1795u
+let loadread = -1
+let supplyon = 1
+meas tran loadread find v(atb) at=2800u
+meas tran supplyon find i(vvin) at=2800u
+if fbread < 0 or vfbread < 0 or outread < 0 or voutread < 0 or loadread < 0
   echo "function: no bus reading"
+  quit 1
+end
+if supplyoff > 0 or supplyon > 0
+  echo "function: no supply current reading"
   quit 1
 end
 let err = 1e3 * abs(fbread - vfbread)
 echo "fb_read_mv = $&err"
 let err = 1e3 * abs(outread - voutread)
 echo "out_read_mv = $&err"
+let loadstep = supplyoff - supplyon
+if loadstep < 5m
+  echo "function: the internal load drew no current"
+  quit 1
+end
+let reg = 1e3 * (outread - loadread) / loadstep
+let loadstep = 1e3 * loadstep
+echo "load_read_ma = $&loadstep"
+echo "load_reg_read_mv_per_a = $&reg"
 .endc
 .end

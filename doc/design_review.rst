@@ -239,7 +239,7 @@ The plan with the code-11 precharge and the replica buffer was reviewed again fr
    * - R27
      - With a precharge a few mV off and the tester reading soon after the tap closes, the reading is still settling, and the plan's 1 nA off leakage per device would give up to 0.2 mV of error each through the 200 kOhm.
      - minor
-     - The tester reads 400 us after selecting code 10. The precharge is judged against half of VOUT, and the total off leakage into the bus against 0.3 nA.
+     - The tester reads 500 us after selecting code 10. The precharge is judged against half of VOUT, and the total off leakage into the bus against 0.3 nA.
      - Rows test_read_fb, test_read_out, test_sequence_read, test_precharge_level and test_bus_leak.
      - Met on the schematic: readings within 0.13 mV (vfb) and 0.004 mV (vout), precharge within 3.3 mV, bus leakage at most 0.18 nA.
    * - R28
@@ -248,3 +248,49 @@ The plan with the code-11 precharge and the replica buffer was reviewed again fr
      - The gain above the lag zero is kept near 29 dB at ss_hot. The buffer's comment gives its current over the corners.
      - Row undershoot; hf_gain_db of bench ``ea``; ibuf_at_50ma_ua of bench ``headroom``.
      - Met on the schematic: undershoot at most 28.2 mV (ss_hot), where hf_gain_db is 29.3 to 29.6 dB over 20 samples.
+
+Review of the plan with the timed feedback tap
+----------------------------------------------
+
+The plan with the combinational logic, the precharge in code 10 and the delay before the feedback tap closes was reviewed again from the specification alone. The reviewer simulated the delay and the logic on kit devices and cells, and the loop on a linear model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 20 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R29
+     - The tester read VOUT 200 us after switching the internal load on, while the Rz-Cz tail (50 to 65 us) was still settling. Simulated on the built circuit: 15.2 mV/A at tt, 30.2 at ss_cold and 42.8 at ss_hot, against about 3 mV/A settled.
+     - serious
+     - The tester reads 1 ms after tm_load changes.
+     - Row test_read_load_reg (bench ``function``, the tester's reading in a transient).
+     - Met on the schematic: 2.3 to 3.7 mV/A.
+   * - R30
+     - A reading taken before the feedback tap closes returns the precharge level, which mismatch puts within a few mV of vfb, so a stale reading looks like a real offset. It can happen with tm_fb held through a slow supply ramp, where the delay runs from bias_ok, or after a glitch on fb_sel.
+     - serious
+     - The tester's read time is set from the later of code 10 and VIN reaching 1.62 V, 500 us, twice the longest delay. A deliberate offset on the precharge, which would make a stale reading stand out, was not taken, because every closing would then move VOUT by several mV.
+     - Bench ``testseq``, which reads 500 us after each way into code 10, including tm_fb held through a 100 us and a 1 ms supply ramp; row test_sequence_read.
+     - Met on the schematic: every reading within 0.132 mV of vfb. A read taken too early stays indistinguishable, which the datasheet states.
+   * - R31
+     - The delay spreads wider than the CI corners show. With the and2 threshold moving from 0.58 to 1.0 V, the reviewer found 69 us at sf with low resistors, -40 C and 1.98 V, and 248 us at fs with high resistors, 125 C and 1.62 V.
+     - minor
+     - The 500 us read leaves about ten time constants of the tap's settling after 248 us. The short end has not been run with the whole regulator.
+     - Row test_tap_delay at the five corners; the process crossings are run by hand with the plan's other crossings.
+     - Met at the five corners: 112 to 193 us. The crossings have not been run here.
+   * - R32
+     - The 0.6 nA drawn by the tester through the 200 kOhm (about 243 kOhm at high resistance and 125 C), the leakage allowance and an early reading with 150 pF of cable together exceed 0.3 mV.
+     - minor
+     - The datasheet states 100 pF, and the tester reads 500 us after code 10. The bus leakage is judged against 0.3 nA.
+     - Rows testbus_fb, test_read_fb, test_sequence_read and test_bus_leak.
+     - Met on the schematic: readings within 0.132 mV with 100 pF. The case with 150 pF is outside the datasheet.
+   * - R33
+     - With the kit's resistor mismatch coefficient of 3.55e-2 the divider ratio sigma is 0.091 %, not 0.055 %, and the error budget grows to 1.05 %.
+     - minor
+     - None needed. The models that signoff runs give res_high_po a coefficient of 2.06e-2, marked in the kit as taken from data, which matches the budget.
+     - Figure ratio_err_pct of bench ``ea`` (20 samples); row total_error.
+     - Holds for the models signoff runs: ratio sigma 0.050 % over 20 samples, total_error at most 0.26 %. With the older coefficient the budget would still be inside 1.5 %.

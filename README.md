@@ -59,9 +59,12 @@ Closing the feedback tap onto a bus at 0 V or at VOUT would move VOUT by up to 2
 
 The tester's sequence is:
 
-1. Code 10, and read 400 us later. The offset is V(atb) minus VREF.
-2. Code 01, and read 200 us later, with tm_load off and then on. The load current is the change in supply current.
-3. Code 00 to leave the test mode.
+1. Code 10, and read 500 us after it is set, or 500 us after VIN reaches 1.62 V where tm_fb is held through power-up. The offset is V(atb) minus VREF.
+2. Code 01, and read VOUT 200 us later with tm_load off.
+3. tm_load on, and read VOUT again 1 ms later. The load current is the change in supply current. The lead-lag network leaves a tail of some 50 us in VOUT, so a reading 200 us after the load change overstates the load regulation several times over.
+4. Code 00 to leave the test mode.
+
+A reading taken before the feedback tap has closed returns the precharge level, which lies within a few mV of the true reading, so the wait in step 1 must never be shortened.
 
 The regulator is specified from 1 mA to 50 mA. At no load and 125 C the pass device's leakage lifts VOUT (1.96 V at ff_hot), and the no-load phase margin is low, so the load must never fall below 1 mA.
 

@@ -82,7 +82,13 @@ Fix: the logic is combinational again. Selecting code 10 starts an RC delay in t
 
 With a 37 us delay and tm_fb held high through power-up, the tap closed just after VOUT came into regulation, onto a bus that had been precharged from a VOUT still rising. VOUT rose by 98.9 mV at tt (bench `testseq`).
 
-Fix: the delay is 110 to 200 us over the corners (row test_tap_delay), so VOUT has settled before the tap closes, and the tester reads 400 us after selecting code 10. Over every sequence the bench runs, VOUT now moves by at most 11.1 mV (ff_hot, the tail of the start-up overshoot) and the reading is within 0.13 mV of vfb. These figures come from the benches `function`, `testseq` and `testblk` run at the five corners, schematic.
+Fix: the delay is 110 to 200 us over the corners (row test_tap_delay), so VOUT has settled before the tap closes, and the tester reads 500 us after selecting code 10. Over every sequence the bench runs, VOUT now moves by at most 11.1 mV (ff_hot, the tail of the start-up overshoot) and the reading is within 0.13 mV of vfb. These figures come from the benches `function`, `testseq` and `testblk` run at the five corners, schematic.
+
+## The tester's load-regulation reading was still settling
+
+The first tester sequence read VOUT 200 us after the internal load was switched on. A longer copy of the function bench, run at tt, ss_cold and ss_hot, read 15.2, 30.2 and 42.8 mV/A there, against 2.7, 3.5 and 3.2 mV/A once settled. The Rz-Cz lead-lag leaves a tail of about 50 to 65 us, and the loop's true error is only some 60 uV, so the tail dominates for several hundred us.
+
+Fix: the tester reads 1 ms after tm_load changes, where the same run is within 0.1 mV/A of the settled figure. The function bench now reads the load regulation as the tester does (row test_read_load_reg, 2.3 to 3.7 mV/A over the five corners).
 
 ## Bench lessons
 
