@@ -55,7 +55,7 @@ The design's own technique is the coupled divider. The divider units and the lar
 
 Every output of the logic is held at 0 while bias_ok is low. The feedback tap reaches the bus through 200 kOhm, so the bus capacitance stays out of the loop. Code 11 never joins vfb to vout.
 
-Closing the feedback tap onto a bus at 0 V or at VOUT would move VOUT by up to 250 mV for some 2 ms. When code 10 is selected, the bus is therefore first driven to about 0.6 V, and the tap closes only 110 to 200 us later, when a delay in the test block has run out. Leaving code 10 resets the delay at once, so a glitch through code 10 closes nothing. Because the selection waits for bias_ok, a tester that holds tm_fb high through power-up is served in the same way, and VOUT has settled before the tap closes.
+Closing the feedback tap onto a bus at 0 V would move VOUT by about 250 mV for some 2 ms (bench `function` at tt on an earlier build without the precharge, schematic; see the design notes). When code 10 is selected, the bus is therefore first driven to about 0.6 V, and the tap closes only 110 to 200 us later (row test_tap_delay), when a delay in the test block has run out. Leaving code 10 resets the delay at once, so a glitch through code 10 closes nothing. Because the selection waits for bias_ok, a tester that holds tm_fb high through power-up is served in the same way, and VOUT has settled before the tap closes.
 
 The tester's sequence is:
 
@@ -66,11 +66,51 @@ The tester's sequence is:
 
 A reading taken before the feedback tap has closed returns the precharge level, which lies within a few mV of the true reading, so the wait in step 1 must never be shortened.
 
-The regulator is specified from 1 mA to 50 mA. At no load and 125 C the pass device's leakage lifts VOUT (1.96 V at ff_hot), and the no-load phase margin is low, so the load must never fall below 1 mA.
+The regulator is specified from 1 mA to 50 mA. At no load and 125 C the pass device's leakage lifts VOUT (1.96 V at ff_hot, bench `iq` run by `signoff sim` at that corner, schematic), and the no-load phase margin is low, so the load must never fall below 1 mA.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run of `signoff run signoff/ldo.toml`, made by `.ci/run` on a fresh clone of commit 1c8e00a, and every one is a schematic figure: the core is not drawn yet. The typical corner is tt (1.8 V, 27 C). The worst case is taken over tt, ss_cold, ss_hot, ff_cold and ff_hot, and over the 20 mismatch samples where the row has them. For such rows the tt column gives the worst tt sample. The verdict of that run was SIGNOFF OPEN.
+
+| row | limit | tt | worst case | status |
+|---|---|---|---|---|
+| function_typ | at most 1.5 % | 0.047 % | (tt only) | met |
+| function | at most 1.5 % | 0.047 % | 0.111 % (ss_hot) | met |
+| total_error | at most 1.5 % | 0.245 % | 0.257 % (ff_hot) | met |
+| load_reg | within 20 mV/A | 1.84 mV/A | 3.06 mV/A (ss_hot) | met |
+| phase_margin | at least 50 deg | 70.3 deg | 63.9 deg (ff_hot) | met |
+| undershoot | at most 40 mV | 25.5 mV | 28.2 mV (ss_hot) | met |
+| testbus_fb | at most 0.3 mV | 0.121 mV | 0.130 mV (ss_cold) | met |
+| testbus_out | at most 0.3 mV | 0.0018 mV | 0.0039 mV (ff_cold) | met |
+| iq | at most 80 uA | 23.6 uA | (tt only) | met |
+| startup | at most 1000 us | 8.5 us | 31.1 us (ss_cold) | met |
+| psrr (stretch) | at least 40 dB | 37.8 dB | 34.4 dB (ff_cold) | missed, listed |
+| noise (stretch) | at most 80 uVrms | 31.3 uVrms | 36.8 uVrms (ss_hot) | met |
+| model_agreement | at most 0.2 % | | | not built, listed |
+| rtl_bench, rtl_reset | 0 | | | not built, listed |
+| flow_slack_slow, flow_slack_fast, flow_route | | | | not built, listed |
+| ea_offset_sigma | at most 0.70 mV | 0.606 mV | (tt only) | met |
+| ea_gain | at least 62 dB | 77.0 dB | 64.3 dB (ss_hot) | met |
+| bias_ok_low_before_start | at most 0.2 V | 0.027 V | 0.048 V (ss_cold) | met |
+| bias_ok_holds | at least 0.9 | 0.996 | 0.996 (ff_hot) | met |
+| phase_margin_fb_tap | at least 50 deg | 60.7 deg | 54.5 deg (ff_hot) | met |
+| testbus_load | 15 to 25 mA | 19.6 mA | 16.1 and 23.8 mA (ss_hot, ff_cold) | met |
+| testbus_load_reg | within 20 mV/A | 2.94 mV/A | 3.79 mV/A (ss_cold) | met |
+| test_read_load_reg | within 20 mV/A | 2.75 mV/A | 3.69 mV/A (ff_hot) | met |
+| test_tap_ron | at most 5000 Ohm | 1340 Ohm | 3085 Ohm (ss_cold) | met |
+| test_tap_leak | at most 1 nA | 0.001 nA | 0.183 nA (ff_hot) | met |
+| test_bus_leak | at most 0.3 nA | 0.002 nA | 0.178 nA (ff_hot) | met |
+| test_logic_table | 0 | 0 | 0 | met |
+| test_logic_levels | 0 | 0 | 0 | met |
+| test_precharge_level | within 10 mV | 1.61 mV | 3.23 mV (ss_cold) | met |
+| test_tap_delay | 100 to 300 us | 148 us | 112 and 193 us (ff_cold, ss_hot) | met |
+| test_tap_vout | at most 18 mV | 0.19 mV | 0.39 mV (ss_hot) | met |
+| test_read_fb | at most 0.3 mV | 0.121 mV | 0.129 mV (ss_cold) | met |
+| test_read_out | at most 0.3 mV | 0.002 mV | 0.003 mV (ss_cold) | met |
+| test_sequence_read | at most 0.3 mV | 0.122 mV | 0.132 mV (ss_cold) | met |
+| test_sequence_vout | at most 18 mV | 3.4 mV | 11.1 mV (ff_hot) | met |
+
+The rows from ea_offset_sigma down are the project's own. The rows marked listed stand in `signoff/pending` with their reasons, together with the parts not built yet (the core layout and three of the four planted faults). Outside the table, the same run prints the no-load phase margin (stb.pm_noload_deg, -3.6 degrees at ff_cold), which is why 1 mA is the least load.
 
 ## Commands
 
@@ -79,7 +119,7 @@ Two tools are needed besides the kit under `$PDK_ROOT`: ngspice and `signoff`, t
 - `make sim` runs every bench of the regulator once at the typical corner and prints its figures.
 - `make test` runs what CI runs: the unit tests, `signoff run signoff/ldo.toml` whole, and then prints `signoff/pending`.
 
-Both stop with a message when `PDK_ROOT` or `signoff` is missing. A whole sign-off run takes about CI_MINUTES minutes on 8 cores.
+Both stop with a message when `PDK_ROOT` or `signoff` is missing. The whole of `.ci/run` took 5.1 minutes on 8 cores in the run named above, 4.9 of them in the sign-off's benches.
 
 ## Layout of the project
 
