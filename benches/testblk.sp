@@ -155,10 +155,9 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   set wantsel = "$&want"
   let want = want * bdone
   set wantfb = "$&want"
-  set wantpre_fb = "$&want"
   let want = bout * (1 - bfb) * bbias
   set wantout = "$&want"
-  let want = bfb * bbias * (1 - $wantpre_fb)
+  let want = bfb * bbias * (1 - $wantfb)
   set wantpre = "$&want"
   let want = bload * bbias
   set wantload = "$&want"

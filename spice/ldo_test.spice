@@ -54,6 +54,7 @@ xpregate pre_mid pre_tap atb vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0
 * tester that holds tm_fb through power-up: VOUT has settled before the tap closes. The delay is
 * 27 units of the precharge divider's poly into four 9.8 pF MIM units, so it tracks the bus time
 * constant over the corners.
+* minimum inverter for the discharge gate, which empties the 39 pF in under 0.1 us
 xselinvn sel_off fb_sel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xselinvp sel_off fb_sel vin vin sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdelay01 fb_sel delay01 vss sky130_fd_pr__res_high_po_0p35 l=200
