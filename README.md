@@ -70,7 +70,7 @@ The regulator is specified from 1 mA to 50 mA. At no load and 125 C the pass dev
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/ldo.toml`, made by `.ci/run` on a fresh clone of commit 1c8e00a, and every one is a schematic figure: the core is not drawn yet. The typical corner is tt (1.8 V, 27 C). The worst case is taken over tt, ss_cold, ss_hot, ff_cold and ff_hot, and over the 20 mismatch samples where the row has them. For such rows the tt column gives the worst tt sample. The verdict of that run was SIGNOFF OPEN.
+Every figure below comes from one run of `signoff run signoff/ldo.toml`, made by `.ci/run` on a fresh clone of commit 1c8e00a and repeated with the same figures on f2eb4e9, and every one is a schematic figure: the core is not drawn yet. The typical corner is tt (1.8 V, 27 C). The worst case is taken over tt, ss_cold, ss_hot, ff_cold and ff_hot, and over the 20 mismatch samples where the row has them. For such rows the tt column gives the worst tt sample. The verdict of that run was SIGNOFF OPEN.
 
 | row | limit | tt | worst case | status |
 |---|---|---|---|---|
