@@ -1,10 +1,14 @@
 gain stage and coupled core, loaded by the buffer and pass device
 
 * SUPPLY AND BIAS
+* The gain stage takes its tail current from the bias block itself, which gives 1.5 to 2.9 uA
+* over the corners; the cascode levels and so the ea_out range move with it.
 vin vin 0 {vdd}
 vsupply vin vin_ea 0
-* stands in for the bias block, which sinks 2 uA from ibn
-ibias ibn 0 2u
+xbias vin 0 ibn ibp_load bias_ok ldo_bias
+* the test block's reference diode on the bias block's other output
+xrefdiode ibp_load ibp_load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vibn_meter ibn_gate ibn 0
 
 * REFERENCE
 vreference reference 0 dc {vref} ac 1
@@ -13,7 +17,7 @@ vreference_meter reference_meter vref_pin 0
 
 * DEVICE UNDER TEST
 xcore vsense 0 vref_pin vfb tail dref dfb ldo_core
-xea vin_ea 0 ibn tail dref dfb ea_out ldo_ea
+xea vin_ea 0 ibn_gate tail dref dfb ea_out ldo_ea
 
 * LOAD
 * The buffer and pass device load ea_out, with the pass drain held at the nominal output.
@@ -30,6 +34,8 @@ vlevel level 0 0.6
 esense sense_drive level hold 0 1
 vsense_ac vsense sense_drive dc 0 ac 0
 
+.csparam okmin={0.9*vdd}
+
 .control
 set num_threads=1
 set alive = 0
@@ -41,7 +47,13 @@ let ratio_err_pct = (v(vsense)/(2*v(vfb)) - 1)*100
 let iq_ua = i(vsupply)*1e6
 let pair_on = v(tail) - v(vref_pin)
 let ea_mid = v(ea_out)
+let bias_ua = i(vibn_meter)*1e6
+let bias_flag = v(bias_ok)
 echo "ea_out $&ea_mid V, tail - vref $&pair_on V, nbias $&v(xea.nbias) V, ncascode $&v(xea.ncascode) V, pcascode $&v(xea.pcascode) V, mirror $&v(xea.mirror) V, dref $&v(dref) V"
+if bias_flag < okmin
+  echo "bias block not alive: bias_ok at $&bias_flag V"
+  quit 1
+end
 if iq_ua > 8
   if iq_ua < 30
     if pair_on > 0.05
@@ -58,6 +70,7 @@ end
 echo "offset_mv = $&offset_mv"
 echo "ratio_err_pct = $&ratio_err_pct"
 echo "iq_ua = $&iq_ua"
+echo "bias_ua = $&bias_ua"
 let divider_unit_kohm = v(vsense)/abs(i(vsense_ac))/8e3
 echo "divider_unit_kohm = $&divider_unit_kohm"
 

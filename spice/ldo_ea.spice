@@ -22,14 +22,14 @@ xncascode_diode ncascode ncascode vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.
 * 1 uA sink, a copy of the sink replica
 xpbias_upper pcascode nbias pbias_stack vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xpbias_lower pbias_stack nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* The diode runs at the cascodes' current density and the 460 kOhm string drops 0.46 V below it.
-* After the 0.14 V of degeneration this leaves the mirror 0.23 to 0.27 V at every corner,
-* where a strong-inversion diode alone let it leave saturation at ss and ff_hot.
+* The diode runs at the cascodes' current density and the 400 kOhm string drops 0.40 V below it.
+* With ea_out where 50 mA needs it, this leaves the mirror 0.17 to 0.34 V and the cascode 0.15 to 0.63 V
+* over the corners, where a strong-inversion diode alone let the mirror leave saturation at ss and ff_hot.
 xpcascode_diode pcascode_top pcascode_top vin vin sky130_fd_pr__pfet_01v8_lvt w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xpcascode_shift1 pcascode_top pcascode_shift1 vss sky130_fd_pr__res_high_po_0p35 l=115
-xpcascode_shift2 pcascode_shift1 pcascode_shift2 vss sky130_fd_pr__res_high_po_0p35 l=115
-xpcascode_shift3 pcascode_shift2 pcascode_shift3 vss sky130_fd_pr__res_high_po_0p35 l=115
-xpcascode_shift4 pcascode_shift3 pcascode vss sky130_fd_pr__res_high_po_0p35 l=115
+xpcascode_shift1 pcascode_top pcascode_shift1 vss sky130_fd_pr__res_high_po_0p35 l=100
+xpcascode_shift2 pcascode_shift1 pcascode_shift2 vss sky130_fd_pr__res_high_po_0p35 l=100
+xpcascode_shift3 pcascode_shift2 pcascode_shift3 vss sky130_fd_pr__res_high_po_0p35 l=100
+xpcascode_shift4 pcascode_shift3 pcascode vss sky130_fd_pr__res_high_po_0p35 l=100
 
 * FOLDING SINKS
 * 4.5 uA each from two 90/20 devices in series (3600 um2), so a side adds only 0.07 mV
@@ -48,14 +48,16 @@ xpcascode_fb ea_out pcascode mirror_fb vin sky130_fd_pr__pfet_01v8_lvt w=10 l=1 
 
 * MIRROR
 * The diode side hangs on dref, so ea_out falls when vfb rises above vref.
-* lvt because pfet_01v8 needs 1.24 V of Vsg at ss_cold. 200 um2 with 92 kOhm of degeneration
-* keeps a side to 0.09 mV at the input, at the cost of a mirror pole near 0.7 MHz.
-xmirror_ref mirror_ref mirror degeneration_ref vin sky130_fd_pr__pfet_01v8_lvt w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmirror_fb mirror_fb mirror degeneration_fb vin sky130_fd_pr__pfet_01v8_lvt w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xdegeneration_ref1 vin degeneration_ref_mid vss sky130_fd_pr__res_high_po_1p41 l=200
-xdegeneration_ref2 degeneration_ref_mid degeneration_ref vss sky130_fd_pr__res_high_po_1p41 l=200
-xdegeneration_fb1 vin degeneration_fb_mid vss sky130_fd_pr__res_high_po_1p41 l=200
-xdegeneration_fb2 degeneration_fb_mid degeneration_fb vss sky130_fd_pr__res_high_po_1p41 l=200
+* lvt because pfet_01v8 needs 1.24 V of Vsg at ss_cold. 400 um2 with 69 kOhm of degeneration leaves
+* the stage's input offset sigma at 0.51 to 0.52 mV over the corners. At 200 um2 and 92 kOhm the mirror and its 0.14 to 0.21 V of
+* degeneration took so much of the 1.62 V supply that the gain fell to 58 dB at ss_hot and 50 mA,
+* with the stage fed from the bias block.
+xmirror_ref mirror_ref mirror degeneration_ref vin sky130_fd_pr__pfet_01v8_lvt w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmirror_fb mirror_fb mirror degeneration_fb vin sky130_fd_pr__pfet_01v8_lvt w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xdegeneration_ref1 vin degeneration_ref_mid vss sky130_fd_pr__res_high_po_1p41 l=150
+xdegeneration_ref2 degeneration_ref_mid degeneration_ref vss sky130_fd_pr__res_high_po_1p41 l=150
+xdegeneration_fb1 vin degeneration_fb_mid vss sky130_fd_pr__res_high_po_1p41 l=150
+xdegeneration_fb2 degeneration_fb_mid degeneration_fb vss sky130_fd_pr__res_high_po_1p41 l=150
 
 * LEAD-LAG
 * Rz is six 101 kOhm units (gm x Rz near 28), retuned by adding or removing units
