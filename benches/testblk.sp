@@ -14,8 +14,8 @@ vatb atb 0 0.6
 vfbtap fb_tap 0 0
 vouttap out_tap 0 0
 vpretap pre_tap 0 0
-* feedback-tap select: a 200 ns glitch at 1 us, then held from 10 to 400 us in the transient
-vfbsel fb_sel 0 dc 0 pwl(0 0 1u 0 1.01u {vdd} 1.21u {vdd} 1.22u 0 10u 0 10.01u {vdd} 400u {vdd} 400.01u 0)
+* tm_fb for the delay run: a 200 ns glitch at 1 us, then held from 10 to 400 us in the transient
+vdelayfb delay_fb 0 dc 0 pwl(0 0 1u 0 1.01u {vdd} 1.21u {vdd} 1.22u 0 10u 0 10.01u {vdd} 400u {vdd} 400.01u 0)
 vloadon load_on 0 0
 vtmfb tm_fb 0 0
 vtmout tm_out 0 0
@@ -30,6 +30,11 @@ vcload cload 0 0
 vcbias cbias 0 0
 vcdone cdone 0 0
 xctrl vin 0 cfb cout cload cbias cdone cfbsel cfbtap couttap cpretap cloadon ldo_test_ctrl
+
+* DELAY LOOP
+* a second copy of the logic selects the delay and closes the tap from fb_done, as in the regulator,
+* so the delay is read where the and2 switches and not at a fixed fraction of vin
+xdelayctrl vin 0 delay_fb 0 0 vin fb_done fb_sel delay_tap delay_out delay_pre delay_load ldo_test_ctrl
 
 .control
 set num_threads=1
@@ -195,15 +200,21 @@ end
 let glitch = glitch / $high
 set delay_glitch = "$&glitch"
 let tdone = -1
-meas tran tdone when v(fb_done)=$&half rise=1 from=10u
+meas tran tdone when v(delay_tap)=$&half rise=1 from=10u
 let tundone = -1
-meas tran tundone when v(fb_done)=$&half fall=1 from=400u
+meas tran tundone when v(delay_tap)=$&half fall=1 from=400u
 if tdone < 10u
-  echo "testblk: fb_done never rose with code 10 selected"
+  echo "testblk: the feedback tap never closed with code 10 selected"
   quit 1
 end
 if tundone < 400u
-  echo "testblk: fb_done never fell after code 10"
+  echo "testblk: the feedback tap never opened after code 10"
+  quit 1
+end
+let early = -1
+meas tran early max v(delay_tap) from=1u to=9u
+if early > half
+  echo "testblk: the feedback tap closed on the 200 ns glitch"
   quit 1
 end
 let tdone = (tdone - 10u) * 1e6

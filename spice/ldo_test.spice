@@ -48,12 +48,14 @@ xpreswitch pre_low pre_tap vss_load vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.
 xpregate pre_mid pre_tap atb vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * FEEDBACK TAP DELAY
-* fb_done rises about 150 us after code 10 is selected and falls at once when it is left. Until then
+* The tap closes 115 to 220 us after code 10 is selected and opens at once when it is left. Until then
 * the bus is precharged, so the tap never closes onto a bus left at 0 V or at VOUT, and a glitch
 * through code 10 closes nothing. Because the selection waits for bias_ok, the same delay covers a
 * tester that holds tm_fb through power-up: VOUT has settled before the tap closes. The delay is
-* 27 units of the precharge divider's poly into four 9.8 pF MIM units, so it tracks the bus time
-* constant over the corners.
+* 35 units of the precharge divider's poly into four 9.8 pF MIM units, so it tracks the bus time
+* constant over the corners. The and2 that closes the tap switches anywhere from 0.36 to 0.54 of vin,
+* which spreads the delay over 3.1 to 1 across the process crossings; 27 units closed it after only
+* 89 us at ff_cold.
 * minimum inverter for the discharge gate, which empties the 39 pF in under 0.1 us
 xselinvn sel_off fb_sel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xselinvp sel_off fb_sel vin vin sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -83,7 +85,15 @@ xdelay23 delay22 delay23 vss sky130_fd_pr__res_high_po_0p35 l=200
 xdelay24 delay23 delay24 vss sky130_fd_pr__res_high_po_0p35 l=200
 xdelay25 delay24 delay25 vss sky130_fd_pr__res_high_po_0p35 l=200
 xdelay26 delay25 delay26 vss sky130_fd_pr__res_high_po_0p35 l=200
-xdelay27 delay26 fb_done vss sky130_fd_pr__res_high_po_0p35 l=200
+xdelay27 delay26 delay27 vss sky130_fd_pr__res_high_po_0p35 l=200
+xdelay28 delay27 delay28 vss sky130_fd_pr__res_high_po_0p35 l=200
+xdelay29 delay28 delay29 vss sky130_fd_pr__res_high_po_0p35 l=200
+xdelay30 delay29 delay30 vss sky130_fd_pr__res_high_po_0p35 l=200
+xdelay31 delay30 delay31 vss sky130_fd_pr__res_high_po_0p35 l=200
+xdelay32 delay31 delay32 vss sky130_fd_pr__res_high_po_0p35 l=200
+xdelay33 delay32 delay33 vss sky130_fd_pr__res_high_po_0p35 l=200
+xdelay34 delay33 delay34 vss sky130_fd_pr__res_high_po_0p35 l=200
+xdelay35 delay34 fb_done vss sky130_fd_pr__res_high_po_0p35 l=200
 xcdelay1 fb_done vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xcdelay2 fb_done vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xcdelay3 fb_done vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
