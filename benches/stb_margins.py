@@ -39,14 +39,33 @@ def _crossing(x0, x1, y0, y1, level):
     return x0 + (level - y0) * (x1 - x0) / (y1 - y0)
 
 
+def _least_below(logf, values, last):
+    """Least of values[0..last], with its log frequency refined on a parabola
+    through the neighbours when the least point is inside that range."""
+    k = int(np.argmin(values[:last + 1]))
+    if 0 < k < last:
+        a, b, c = np.polyfit(logf[k - 1:k + 2], values[k - 1:k + 2], 2)
+        if a > 0:
+            at = -b / (2 * a)
+            if logf[k - 1] <= at <= logf[k + 1]:
+                return float(np.polyval([a, b, c], at)), float(at)
+    return float(values[k]), float(logf[k])
+
+
 def margins(freq, gain, fmin=10.0):
     """Crossovers, least phase margin and least gain margin of a loop gain.
 
     The loop gain is positive real at low frequency for negative feedback, so the
-    phase margin is 180 degrees plus the phase at each unity-gain crossing.
+    phase margin is 180 degrees plus the phase at each unity-gain crossing. The
+    same figure is also taken at its least below the first crossing, where a dip
+    shows a conditionally stable loop.
     """
     freq = np.asarray(freq, dtype=float)
     gain = np.asarray(gain, dtype=complex)
+    if freq.shape != gain.shape or freq.ndim != 1:
+        raise ValueError("frequency and gain differ in length")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(gain)) and np.all(gain != 0)):
+        raise ValueError("loop gain that is zero or not finite")
     if freq.size < 2 or np.any(np.diff(freq) <= 0):
         raise ValueError("frequencies must rise")
     keep = freq >= fmin
@@ -58,15 +77,20 @@ def margins(freq, gain, fmin=10.0):
     if mag_db[0] <= 0:
         raise ValueError("loop gain below one at the lowest frequency")
 
-    crossovers, phase_margins = [], []
+    crossovers, phase_margins, first_index = [], [], None
     for i in range(len(logf) - 1):
         if (mag_db[i] > 0) != (mag_db[i + 1] > 0):
+            if first_index is None:
+                first_index = i
             at = _crossing(logf[i], logf[i + 1], mag_db[i], mag_db[i + 1], 0.0)
             crossovers.append(10 ** at)
             phase_at = phase[i] + (at - logf[i]) * (phase[i + 1] - phase[i]) / (logf[i + 1] - logf[i])
             phase_margins.append(180.0 + phase_at)
     if not crossovers:
         raise ValueError("no unity-gain crossing in the sweep")
+
+    # least phase while the gain is above one, up to the first crossing
+    phase_low, phase_low_at = _least_below(logf, 180.0 + phase, first_index)
 
     # gain margin at each -180 degree crossing above the first unity-gain crossing
     first = math.log10(crossovers[0])
@@ -85,16 +109,34 @@ def margins(freq, gain, fmin=10.0):
         "pm_deg": min(phase_margins),
         "gm_db": min(gain_margins) if gain_margins else None,
         "low_db": 20 * math.log10(abs(gain[0])),
+        "phase_low_deg": phase_low,
+        "phase_low_hz": 10 ** phase_low_at,
     }
 
 
-def load_case(folder, index):
-    tv = read_table(os.path.join(folder, f"stb_tv{index}.dat"))
-    ti = read_table(os.path.join(folder, f"stb_ti{index}.dat"))
+def read_case(folder, stem, index):
+    """Frequencies, loop gain and the current injection's table of one case."""
+    tv = read_table(os.path.join(folder, f"{stem}_tv{index}.dat"))
+    ti = read_table(os.path.join(folder, f"{stem}_ti{index}.dat"))
     if not np.array_equal(tv["frequency"], ti["frequency"]):
         raise ValueError(f"case {index}: the two injections have different frequencies")
-    gain = loop_gain(tv["tvr"] + 1j * tv["tvi"], ti["tir"] + 1j * ti["tii"])
-    return tv["frequency"], gain, float(ti["load"][0]), float(ti["esr"][0]), float(ti["tap"][0])
+    return tv["frequency"], loop_gain(tv["tvr"] + 1j * tv["tvi"], ti["tir"] + 1j * ti["tii"]), ti
+
+
+def load_case(folder, index):
+    freq, gain, ti = read_case(folder, "stb", index)
+    return freq, gain, float(ti["load"][0]), float(ti["esr"][0]), float(ti["tap"][0])
+
+
+def case_text(result):
+    return (f"pm {result['pm_deg']:.1f} deg, fc {result['crossovers'][0] / 1e3:.3g} kHz, "
+            f"phase low {result['phase_low_deg']:.1f} deg at {result['phase_low_hz']:.0f} Hz")
+
+
+def least_below_crossover(results):
+    """Printed figures of the least phase below the first crossing over some cases."""
+    least = min(results, key=lambda result: result["phase_low_deg"])
+    return {"phase_low_min_deg": least["phase_low_deg"], "phase_low_min_hz": least["phase_low_hz"]}
 
 
 def summarise(cases, tap_cases=()):
@@ -142,7 +184,7 @@ def main():
             result = margins(freq, gain)
             tap_cases.append((load, esr, result))
             print(f"case {index}: feedback tap on, load {load * 1e3:.3g} mA, esr {esr * 1e3:.3g} mOhm, "
-                  f"pm {result['pm_deg']:.1f} deg, fc {result['crossovers'][0] / 1e3:.3g} kHz")
+                  f"{case_text(result)}")
             continue
         if load == 0:
             # at no load and 125 C the pass leakage can exceed the divider current, so the
@@ -155,11 +197,12 @@ def main():
         else:
             result = margins(freq, gain)
         cases.append((load, esr, result))
-        print(f"case {index}: load {load * 1e3:.3g} mA, esr {esr * 1e3:.3g} mOhm, "
-              f"pm {result['pm_deg']:.1f} deg, fc {result['crossovers'][0] / 1e3:.3g} kHz")
+        print(f"case {index}: load {load * 1e3:.3g} mA, esr {esr * 1e3:.3g} mOhm, {case_text(result)}")
     if not tap_cases:
         raise ValueError("no case with the feedback tap on")
-    for name, value in summarise(cases, tap_cases).items():
+    figures = summarise(cases, tap_cases)
+    figures.update(least_below_crossover([case[2] for case in cases if case[0] > 0]))
+    for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
 

@@ -2,7 +2,7 @@
 
 * INPUT PAIR
 * 16 fingers of 10/5 a side (800 um2, 0.55 mV sigma), in weak inversion at 3 uA a side.
-* The fingers are written in array order (ABBA), with A on vref and B on vfb.
+* The drawn core has two rows of ABBA, the second shifted by one, with a shorted dummy at each end.
 xref1 dref vref tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xfb1 dfb vfb tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xfb2 dfb vfb tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -37,7 +37,8 @@ xfb16 dfb vfb tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20
 xref16 dref vref tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * DIVIDER
-* 8 units of 30 kOhm (1.41 x 129 um), 5 uA at 1.2 V, written in array order (ABBA)
+* 8 units of 30 kOhm (1.41 x 129 um), 5 uA at 1.2 V
+* drawn as two groups of upper, lower, lower, upper between dummies, one each side of the pair
 xupper1 vsense upper1 vss sky130_fd_pr__res_high_po_1p41 l=129
 xlower1 vfb lower1 vss sky130_fd_pr__res_high_po_1p41 l=129
 xlower2 lower1 lower2 vss sky130_fd_pr__res_high_po_1p41 l=129
@@ -48,7 +49,7 @@ xlower4 lower3 vss vss sky130_fd_pr__res_high_po_1p41 l=129
 xupper4 upper3 vfb vss sky130_fd_pr__res_high_po_1p41 l=129
 
 * FEED-FORWARD
-* 1.17 pF, equal to the 1.06 pF the pair presents at vfb plus the lower leg's own capacitance,
-* which keeps vfb/vsense within 0.47 to 0.53 up to 1 MHz at every corner
-xcff vsense vfb sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+* 1.25 pF, the pair's 1.06 pF at vfb plus the lower leg's own capacitance and the drawn wiring.
+* Sized on the extracted core, where 24 um gave 7.9 % of droop at ff_hot (row core_flatness).
+xcff vsense vfb sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 .ends ldo_core

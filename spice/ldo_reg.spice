@@ -32,9 +32,5 @@ rw_tap vtap vsense 2
 * gate strap across the pass array
 cw_gate gate vssq 0.4p
 cw_ea ea_out vssq 15f
-cw_vfb vfb vssq 20f
-cw_dref dref vssq 10f
-cw_dfb dfb vssq 10f
-cw_tail tail vssq 10f
 cw_atb atb vssq 0.5p
 .ends ldo_reg

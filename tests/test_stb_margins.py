@@ -7,6 +7,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import stb_margins  # noqa: E402
+import stbpkg_margins  # noqa: E402
 
 
 FREQ = np.logspace(-3, 8, 221)
@@ -198,3 +199,185 @@ def test_main_fails_when_a_loaded_case_has_no_crossover(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(ValueError):
         stb_margins.main()
+
+
+# DIP BELOW THE FIRST CROSSING
+# two poles at 100 Hz and two zeros at 10 kHz put a phase dip at 1 kHz, where the
+# gain is still 40 dB; a third pole at 100 kHz takes the loop through 0 dB near 1 MHz
+DIP_POLES = (100.0, 100.0, 1e5)
+DIP_ZEROS = (1e4, 1e4)
+
+
+def dip_gain(a0, freq=FREQ):
+    s = 2j * np.pi * freq
+    gain = a0 * np.ones_like(s)
+    for zero in DIP_ZEROS:
+        gain = gain * (1 + s / (2 * np.pi * zero))
+    for pole in DIP_POLES:
+        gain = gain / (1 + s / (2 * np.pi * pole))
+    return gain
+
+
+def dip_phase(freq):
+    return (sum(np.degrees(np.arctan(freq / zero)) for zero in DIP_ZEROS)
+            - sum(np.degrees(np.arctan(freq / pole)) for pole in DIP_POLES))
+
+
+def test_least_phase_below_crossing_finds_the_dip():
+    fine = np.logspace(1, 5, 400001)
+    margin = 180 + dip_phase(fine)
+    result = stb_margins.margins(FREQ, dip_gain(1e5))
+    assert result["phase_low_deg"] == pytest.approx(margin.min(), abs=0.1)
+    assert result["phase_low_hz"] == pytest.approx(fine[np.argmin(margin)], rel=0.02)
+    assert 20 < result["phase_low_deg"] < 25
+    assert result["pm_deg"] > 80
+
+
+def test_least_phase_stops_at_the_first_crossing():
+    # at a gain of 30 the loop crosses near 550 Hz, before the dip
+    result = stb_margins.margins(FREQ, dip_gain(30))
+    assert len(result["crossovers"]) == 1
+    assert result["phase_low_hz"] < result["crossovers"][0]
+    assert result["phase_low_deg"] == pytest.approx(result["pm_deg"], abs=2)
+    assert result["phase_low_deg"] > 180 + dip_phase(np.array([1e3]))[0] + 5
+
+
+def test_least_phase_starts_at_fmin():
+    result = stb_margins.margins(FREQ, dip_gain(1e5), fmin=3e3)
+    first = FREQ[FREQ >= 3e3][0]
+    assert result["phase_low_hz"] == pytest.approx(first, rel=1e-9)
+    assert result["phase_low_deg"] == pytest.approx(180 + dip_phase(np.array([first]))[0], abs=0.01)
+
+
+def test_garbled_gain_fails():
+    gain = dip_gain(1e5)
+    for bad in (np.nan, np.inf, 0):
+        broken = gain.copy()
+        broken[100] = bad
+        with pytest.raises(ValueError):
+            stb_margins.margins(FREQ, broken)
+    with pytest.raises(ValueError):
+        stb_margins.margins(FREQ[:-1], gain)
+
+
+def test_main_prints_the_least_phase_of_the_loaded_cases(tmp_path, monkeypatch, capsys):
+    write_case(tmp_path, 0, two_pole(1000, 100, 1e6), 0.0, 0.01)
+    for index in range(1, 13):
+        gain = dip_gain(1e5) if index == 4 else two_pole(1000, 100, 1e6)
+        write_case(tmp_path, index, gain, 1e-3 * index, 0.01)
+    write_tap_cases(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert stb_margins.main() == 0
+    out = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    fine = np.logspace(1, 5, 40001)
+    margin = 180 + dip_phase(fine)
+    assert float(figures["phase_low_min_deg"]) == pytest.approx(margin.min(), abs=0.1)
+    assert float(figures["phase_low_min_hz"]) == pytest.approx(fine[np.argmin(margin)], rel=0.02)
+    case = next(line for line in out.splitlines() if line.startswith("case 4:"))
+    assert f"phase low {margin.min():.1f} deg" in case
+
+
+# PACKAGE CASES
+PKG_FREQ = np.logspace(-3, 8, 2201)
+
+
+def resonant_gain(peak_hz, q_pole, q_zero, freq=PKG_FREQ):
+    """One-pole loop crossing at 100 kHz, with a pole pair over a zero pair at peak_hz."""
+    s = 2j * np.pi * freq
+    w0 = 2 * np.pi * peak_hz
+    shape = (s ** 2 + s * w0 / q_zero + w0 ** 2) / (s ** 2 + s * w0 / q_pole + w0 ** 2)
+    return 1000 / (1 + s / (2 * np.pi * 100)) * shape
+
+
+def write_pkg_case(folder, index, gain, load, esr, cdie, freq=PKG_FREQ):
+    ratio = 2 * gain + 1
+    with open(folder / f"stbpkg_tv{index}.dat", "w") as handle:
+        handle.write(" frequency tvr tvi\n")
+        for f, x in zip(freq, ratio):
+            handle.write(f" {f:.10e} {x.real:.10e} {x.imag:.10e}\n")
+    with open(folder / f"stbpkg_ti{index}.dat", "w") as handle:
+        handle.write(" frequency tir tii load esr ondie\n")
+        for f, x in zip(freq, ratio):
+            handle.write(f" {f:.10e} {x.real:.10e} {x.imag:.10e} {load} {esr} {cdie}\n")
+
+
+def write_pkg_cases(folder, resonant=None):
+    index = 0
+    for cdie in (0, 200e-12, 2e-9):
+        for load in (1e-3, 50e-3):
+            for esr in (0.01, 0.2):
+                gain = resonant if index == 7 and resonant is not None else resonant_gain(50e6, 1, 1)
+                write_pkg_case(folder, index, gain, load, esr, cdie)
+                index += 1
+
+
+def figures_of(out):
+    return {name: float(value) for name, value in (line.split(" = ") for line in out.splitlines() if " = " in line)}
+
+
+def test_package_resonance_crossing_is_judged(tmp_path, monkeypatch, capsys):
+    # the shaping is 1000 at 50 MHz, where the one-pole loop is 2e-3, so the loop rises to
+    # 2 there and crosses 0 dB twice more
+    write_pkg_cases(tmp_path, resonant_gain(50e6, 10, 0.01))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert stbpkg_margins.main() == 0
+    figures = figures_of(capsys.readouterr().out)
+
+    fine = np.logspace(7, 8, 200001)
+    fine_gain = resonant_gain(50e6, 10, 0.01, fine)
+    above = np.abs(fine_gain) > 1
+    edges = np.nonzero(above[1:] != above[:-1])[0]
+    assert len(edges) == 2
+    expected = min(180 + np.degrees(np.angle(fine_gain[edge])) for edge in edges)
+    assert figures["crossings_max"] == 3
+    assert figures["pm_worst_case"] == 7
+    assert figures["pm_worst_cdie_pf"] == pytest.approx(200)
+    assert figures["pm_worst_load_ma"] == pytest.approx(50)
+    assert figures["pm_worst_esr_mohm"] == pytest.approx(200)
+    assert figures["pm_deg"] == pytest.approx(expected, abs=1)
+    assert figures["fc_max_khz"] == pytest.approx(fine[edges[1]] / 1e3, rel=0.01)
+
+
+def test_package_figures_without_resonance(tmp_path, monkeypatch, capsys):
+    write_pkg_cases(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert stbpkg_margins.main() == 0
+    figures = figures_of(capsys.readouterr().out)
+    assert figures["crossings_max"] == 1
+    assert figures["pm_deg"] == pytest.approx(90, abs=0.5)
+    assert figures["fc_min_khz"] == pytest.approx(100, rel=0.02)
+
+
+def test_package_missing_case_fails(tmp_path, monkeypatch):
+    write_pkg_cases(tmp_path)
+    os.remove(tmp_path / "stbpkg_tv11.dat")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert stbpkg_margins.main() == 1
+
+
+def test_package_extra_case_fails(tmp_path, monkeypatch):
+    write_pkg_cases(tmp_path)
+    write_pkg_case(tmp_path, 12, resonant_gain(50e6, 1, 1), 1e-3, 0.01, 0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert stbpkg_margins.main() == 1
+
+
+def test_package_garbled_case_fails(tmp_path, monkeypatch):
+    write_pkg_cases(tmp_path)
+    with open(tmp_path / "stbpkg_ti3.dat", "a") as handle:
+        handle.write(" 2e8 1 x 0.05 0.2 0\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError):
+        stbpkg_margins.main()
+
+
+def test_package_sweep_must_reach_100_mhz_densely(tmp_path, monkeypatch):
+    short = np.logspace(-3, 7.5, 2101)
+    coarse = np.logspace(-3, 8, 551)
+    for freq in (short, coarse):
+        write_pkg_cases(tmp_path)
+        write_pkg_case(tmp_path, 5, resonant_gain(50e6, 1, 1, freq), 50e-3, 0.01, 200e-12, freq)
+        monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+        with pytest.raises(ValueError):
+            stbpkg_margins.main()

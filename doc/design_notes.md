@@ -90,6 +90,26 @@ The first tester sequence read VOUT 200 us after the internal load was switched 
 
 Fix: the tester reads 1 ms after tm_load changes, where the same run is within 0.1 mV/A of the settled figure. The function bench now reads the load regulation as the tester does (row test_read_load_reg, 2.3 to 3.7 mV/A over the five corners).
 
+## The gain stage lost its gain with the bias block's own current
+
+The bench `ea` first fed the gain stage from an ideal 2 uA source. Fed from `ldo_bias` itself, the stage gets 2.09 uA at tt, 2.15 to 2.37 uA at ss_hot and 2.90 to 3.19 uA at ff_hot over the 20 samples. The pfet cascode's resistive level shift and the nfet cascode diode both move with that current, so both ends of the ea_out range over which the stage keeps 62 dB moved. At ss_hot and 50 mA, 4 of the 20 samples fell below 62 dB, the least at 58.1 dB.
+
+Three changes were tried and dropped. Three buffer transconductors in parallel lowered the ea_out that 50 mA needs and mended ss_hot, but left ff_hot at 1 mA with 58.5 dB, because ea_out then sits too low. A shorter level shift (l = 90 um) made ss_hot worse. A 40/10 um mirror with the level shift at l = 115 um gave 61.8 dB at fs, 1.62 V, 125 C and high resistors.
+
+Fix: a 40/10 um lvt mirror (was 20/10), its degeneration cut from 92 to 69 kOhm (two res_high_po_1p41 of l = 150 um), and the level shift cut to 400 kOhm (four res_high_po_0p35 of l = 100 um). The mirror's lower Vsg and the smaller shift leave the reference cascode out of its triode region at hot, fast pfet corners. The bench now takes its bias from `ldo_bias`. Over 20 samples at ss_hot, ea_out at 50 mA reaches 1.065 V against a 62 dB range top of 1.10 to 1.15 V, and at ff_hot ea_out at 1 mA falls to 0.424 V, where the least gain is 63.1 dB (`signoff sim signoff/ldo.toml ea --corner ss_hot,ff_hot`, on the working tree that became the commit which draws the core).
+
+## The tap delay was read at the wrong node
+
+The bench `testblk` took the tap delay where the RC node fb_done crossed half of VIN. The tap closes where the and2 cell that gates it switches, and that threshold lies between 0.36 and 0.54 of VIN over the corners and crossings. At ff_cold the tap closed 89 us after code 10 while the row read 112 us, inside its 100 us floor.
+
+Fix: the bench drives a second copy of the test logic from the delay and reads where it closes the tap. The delay was lengthened from 27 to 35 resistor units, which gives 115 us at ff_cold and 218 us at ss_hot (row test_tap_delay).
+
+## The drawn core drooped at ff_hot
+
+With the 24 x 24 um Cff, the drawn core's |vfb/vsense| fell 7.9 % below its DC value at 1 MHz at ff_hot, against 7.1 % on the schematic, with only 0.1 % left to the row. The extracted wiring adds about 140 fF from vfb to the tail, the substrate and the pair's drains, against only 51 fF from vfb to vsense, so the lower leg gained more than Cff.
+
+Fix: Cff of 25 x 25 um. The drawn core now reads 0.19 % at tt, 6.42 % at ss_cold and 6.50 % at ff_hot against 8 % (`signoff run signoff/core.toml`).
+
 ## Bench lessons
 
 - The supply in a deck must have a DC value as well as its ramp, because a supply written as a PWL alone is 0 V at the operating point.
