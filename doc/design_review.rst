@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below is a failing case worked through by hand, with the fix taken and the test or run that covers it. The plan was reviewed again, in the same way, each time the design changed it. The status column says what the covering run shows now. Figures come from the sign-off run named in the README's results table and are schematic figures.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below is a failing case worked through by hand, with the fix taken and the test or run that covers it. The plan was reviewed again, in the same way, each time the design changed it. The status column says what the covering run showed when the row was last brought up to date. Unless a row names another run, its figures come from the sign-off run made by ``.ci/run`` on commit 1c8e00a, with the core as a schematic. The rows R2, R19, R26 and R31 and the two tables at the end name their own runs, with the core drawn and extracted.
 
 First review of the plan
 ------------------------
@@ -27,7 +27,7 @@ First review of the plan
      - serious
      - Divider units of res_high_po_1p41, Rz of res_high_po_0p35.
      - LVS of the core in its own configuration of kind analog.
-     - Schematic uses the named widths; the core layout is not drawn yet (pending).
+     - Closed for the core, which is the only block drawn: it matches its schematic in LVS (41 devices and 7 ports) with zero DRC errors in the KLayout deck and in Magic (``signoff run signoff/core.toml``, commit 4a2dc37).
    * - R3
      - Load current through a shared strap ahead of the divider top gives about 200 mV/A of load regulation and 4.6 mV of test-bus error with the internal load on.
      - serious
@@ -177,7 +177,7 @@ The plan as changed by the second review's fixes (200 kOhm feedback-tap isolatio
      - minor
      - None in the circuit yet. A wider buffer transconductor would lower the ea_out needed for 50 mA. Row ea_gain now judges every mismatch sample at every corner, at 1 and 50 mA.
      - Row ea_gain (20 samples, five corners); figures ea_50ma_v and ea_max_62db_v of bench ``ea``.
-     - Met on the schematic with thin margin: at ss_hot the least gain over 20 samples is 64.3 dB, with ea_out at 50 mA up to 1.055 V against a 62 dB range top of 1.05 to 1.10 V.
+     - Met with the gain stage mended under B3: at ss_hot ea_out at 50 mA reaches 1.065 V against a 62 dB range top of 1.10 to 1.15 V, and the least gain at ss_hot and ff_hot is 63.1 dB (ff_hot, 1 mA), with the stage fed from the bias block (``signoff sim signoff/ldo.toml ea --corner ss_hot,ff_hot``, 20 samples, commit 4a2dc37).
    * - R20
      - If the loop gain fell to 62 dB at 50 mA, the tester's chord from load off to load on could read more than 20 mV/A.
      - minor
@@ -279,9 +279,9 @@ The plan with the combinational logic, the precharge in code 10 and the delay be
    * - R31
      - The delay spreads wider than the CI corners show. With the and2 threshold moving from 0.58 to 1.0 V, the reviewer found 69 us at sf with low resistors, -40 C and 1.98 V, and 248 us at fs with high resistors, 125 C and 1.62 V.
      - minor
-     - The 500 us read leaves about ten time constants of the tap's settling after 248 us. The short end has not been run with the whole regulator.
-     - Row test_tap_delay at the five corners; the process crossings are run by hand with the plan's other crossings.
-     - Met at the five corners: 112 to 193 us. The crossings have not been run here.
+     - The 500 us read leaves about ten time constants of the tap's settling after 248 us. The bench now reads the closing itself (C1), and the delay was lengthened to 35 units.
+     - Row test_tap_delay at the five corners; ``make crossings`` at eight crossings, recorded in the crossing record, with benches ``function`` and ``testseq`` at the short end.
+     - Closed by the crossing run (commit 10341f9): the tap closes 92.3 us (sf, 1.98 V, -40 C, low resistors) to 286 us (fs, 1.62 V, 125 C, high resistors). The short end misses the row's 100 us floor and is listed, while every reading and VOUT row holds there (C1).
    * - R32
      - The 0.6 nA drawn by the tester through the 200 kOhm (about 243 kOhm at high resistance and 125 C), the leakage allowance and an early reading with 150 pF of cable together exceed 0.3 mV.
      - minor
@@ -294,3 +294,89 @@ The plan with the combinational logic, the precharge in code 10 and the delay be
      - None needed. The models that signoff runs give res_high_po a coefficient of 2.06e-2, marked in the kit as taken from data, which matches the budget.
      - Figure ratio_err_pct of bench ``ea`` (20 samples); row total_error.
      - Holds for the models signoff runs: ratio sigma 0.050 % over 20 samples, total_error at most 0.26 %. With the older coefficient the budget would still be inside 1.5 %.
+
+Review of the first build
+-------------------------
+
+One reviewer read the netlists, benches and configuration of the first build, with every row met on the schematic at the five corners, and hunted faults that the benches would not catch. Each case was then run here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 20 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - B1
+     - The bus is precharged only until the feedback tap closes. A tester that closes its meter relay later, onto 100 pF of cable left at 0 V or at 1.2 V, draws the cable's charge through the 200 kOhm isolation. Simulated with the relay at 300 us into code 10: VOUT rose by 234 to 262 mV from a cable at 0 V and fell by 17 to 28 mV from one at 1.2 V, and the reading was still 2.0 to 2.7 mV off 500 us later (bench ``function`` at the five corners, commit 10341f9).
+     - serious
+     - No clean circuit mend was found (design notes). The tester's sequence closes the relay within 50 us of code 10, or before VIN rises where tm_fb is held through power-up, which leaves at least 42 us of precharge before the shortest delay (92 us at the sf crossing).
+     - Rows test_meter_vout and test_meter_read (relay at 50 us, cable at 0 V and 1.2 V, five corners); the 300 us figures stay printed (late_dev_mv, late_read_mv).
+     - Met with the stated connection order: VOUT moves at most 0.38 mV and the reading is within 0.13 mV of vfb (same run); 0.19 and 0.10 mV at the sf crossing.
+   * - B2
+     - The tester's sequence put only the capacitor and the meter on VOUT, while every bench that reads the bus carries 1 mA. Simulated with a copy of bench ``testseq`` without its load (commit 4a2dc37): the offset read +0.85 to +7.3 mV at ff_cold and +14 to +34 mV at ff_hot, where VOUT rose at about 20 mV/ms.
+     - serious
+     - The tester's sequence loads VOUT with 1 mA throughout, as the benches do.
+     - Bench ``testseq`` with its 1 mA load; rows test_sequence_read and test_sequence_vout.
+     - Stated in the sequence; with the load the same run reads -0.04 and +0.04 mV of offset at ff_cold and ff_hot.
+   * - B3
+     - Bench ``ea`` fed the gain stage from an ideal 2 uA, while the bias block gives 2.09 uA at tt and 2.9 to 3.2 uA at ff_hot, so the rows ea_gain and ea_offset_sigma were judged at a bias the regulator never has. Fed from ``ldo_bias``, the first build gave 58.1 dB at ss_hot and 50 mA.
+     - serious
+     - The bench takes its bias from ``ldo_bias``. Wider lvt mirror (40/10 um), less mirror degeneration (69 kOhm) and a shorter pfet-cascode level shift (400 kOhm); three other changes tried and dropped (design notes).
+     - Rows ea_gain and ea_offset_sigma (20 samples, five corners); figures ea_1ma_v, ea_50ma_v, ea_min_62db_v and ea_max_62db_v of bench ``ea``.
+     - Met: at ss_hot ea_out at 50 mA reaches 1.065 V against a 62 dB range top of 1.10 to 1.15 V, at ff_hot ea_out at 1 mA falls to 0.424 V with at least 63.1 dB, and ea_offset_sigma is 0.518 mV (``signoff sim signoff/ldo.toml ea --corner ss_hot,ff_hot``, 20 samples, commit 4a2dc37).
+   * - B4
+     - The loop was judged only with the capacitor straight on the pin. 2 nH and 50 mOhm of bond and trace with 200 pF on the die were estimated to resonate near 8 MHz with a loop gain of about 20. The reviewer's own run did not confirm it (64.6 to 74.2 degrees).
+     - checked
+     - Stability cases with the package between the pin and the capacitor, 0, 200 pF and 2 nF on the die, 1 and 50 mA, both ESR ends, every crossing up to 100 MHz judged.
+     - Bench ``stbpkg``; row package_phase_margin (five corners).
+     - Met: package_phase_margin at least 64.5 degrees (ff_hot, 2 nF on the die, 1 mA) over the five corners, with one crossing in every case; the package resonance peaks 26 to 30 dB below unity, near 79 MHz at tt and ff_hot (bench ``stbpkg`` at the five corners with the core's schematic, repeated at tt and ff_hot with the extracted core on commit 4a2dc37, 64.5 and 71.0 degrees). At the crossings the least is 64.4 degrees (``make crossings``, commit 10341f9).
+   * - B5
+     - At 1 mA the loop phase dips well below -90 degrees around 1 kHz while the gain is still high, so a conditionally stable loop would not show in the margins.
+     - minor
+     - The stability benches print, for each case, the least of 180 degrees plus the loop phase below the first crossover and its frequency. Printed only.
+     - Figures stb.phase_low_min_deg and stb.phase_low_min_hz, and the same in ``stbpkg``.
+     - Printed: 16.5 degrees at 490 Hz at tt and 17.6 degrees at 437 Hz at ss_cold, at 1 mA, where the loop gain is about 42 dB (``signoff sim signoff/ldo.toml stb --corner tt,ss_cold``, commit 4a2dc37). The loop does not cross 0 dB there.
+
+The crossings and the drawn core
+--------------------------------
+
+The process crossings (``make crossings``, recorded in the crossing record) and the drawing of the core gave these findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 20 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - C1
+     - The tap delay was read where the RC node crossed half of VIN, but the tap closes where the and2 cell switches, at 0.36 to 0.54 of VIN. At ff_cold the tap closed at 89 us while the row read 112 us.
+     - minor
+     - The bench reads the closing from a second copy of the logic, and the delay is 35 resistor units (was 27).
+     - Row test_tap_delay.
+     - Met at the five corners, 115 to 218 us. Missed at the sf crossing with 1.98 V, -40 C and low resistors (92.3 us, ``make crossings``, commit 10341f9), where the delay's spread (3.1 to 1 over the crossings) exceeds the row's 3 to 1; listed in the pending list. Every reading and VOUT row of benches ``function`` and ``testseq`` holds at that crossing (test_sequence_vout 2.72 mV, test_meter_vout 0.19 mV).
+   * - C2
+     - At fs, 1.62 V, 125 C and high resistors the gain stage's reference cascode sat at its Vdsat, and 5 of 20 samples fell below 62 dB (58.5 dB) on commit 28d2d19.
+     - serious
+     - The gain-stage change of B3.
+     - Row ea_gain at the five corners; the crossing run with 20 samples at that crossing.
+     - Met: 66.9 dB at worst over the 20 samples at that crossing (``signoff sim sweeps/crossings.toml ea --corner xfs_lv_hot_rhi --samples 20``, commit 10341f9).
+   * - C3
+     - At sf, 1.98 V and -40 C both devices of the output tap's gate are below threshold, because the pfet's well sits at VIN, and the tap measures about 11 kOhm against the row's 5 kOhm.
+     - minor
+     - None yet. The readings still hold there, since 11 kOhm into 100 pF settles in about 1 us.
+     - Row test_tap_ron at the five corners; the crossing run.
+     - Missed at that crossing, 11253 Ohm (``make crossings``, commit 10341f9), listed in the pending list; test_read_out there is 0.012 mV.
+   * - C4
+     - With the 24 um Cff the drawn core's feedback factor drooped 7.9 % at 1 MHz at ff_hot, against the row's 8 %, because the wiring loads vfb more towards ground than towards vsense.
+     - minor
+     - Cff of 25 x 25 um, sized on the extracted core.
+     - Row core_flatness of ``signoff/core.toml`` on the drawn core (tt, ss_cold, ff_hot); rows total_error and phase_margin with the extracted core.
+     - Met: 0.19, 6.42 and 6.50 % at tt, ss_cold and ff_hot (``signoff run signoff/core.toml``, commit 4a2dc37).

@@ -2,7 +2,7 @@
 
 A 1.2 V, 50 mA low-dropout regulator for the core supply of a SKY130 microcontroller. It is hand-written SPICE on the kit's 1.8 V devices and runs from 1.62 to 1.98 V over -40 to 125 C with a 4.7 uF output capacitor of 10 to 200 mOhm ESR. The output is held to 2 x VREF (0.6 V from the bench through 10 kOhm) without trim, and three pins put the regulator in a test mode in which the production tester reads its offset and load regulation on an analog bus.
 
-The design's own technique is the coupled divider. The divider units and the large lvt input pair are written, and will be drawn, as one common-centroid array, so the two random terms that set the untrimmed error see the same gradients. A MIM capacitor across the upper leg, equal to the pair's input capacitance, keeps the divider flat in frequency.
+The design's own technique is the coupled divider. The divider units and the large lvt input pair are drawn as one common-centroid array, so the two random terms that set the untrimmed error see the same gradients. A MIM capacitor across the upper leg, equal to the pair's input capacitance, keeps the divider flat in frequency.
 
 ## Block diagram
 
@@ -34,6 +34,10 @@ The design's own technique is the coupled divider. The divider units and the lar
 | ldo_reg | spice/ldo_reg.spice | the blocks joined, with the named force, sense and ground-return wire loads; the sense input is a port of its own |
 | ldo_top | spice/ldo_top.spice | ldo_reg with its sense input tied to the vout pin |
 
+The core is drawn by `layout/ldo_core.py`, which places the kit's own device cells (written by Magic's generators) with klayout.db and wires them. The pair's 32 fingers stand in two rows of ABBA inside their own n-well, with a shorted dummy at each row end. The eight divider units lie in two groups above and below the pair, and Cff sits on the right. The vref and vfb fingers, the upper and lower legs, and the pair and the divider share one centroid, which the script prints and a unit test holds at zero. The drawn core passes DRC (KLayout and Magic) and LVS in its own configuration, `signoff/core.toml`, and its extracted netlist stands in for `spice/ldo_core.spice` in every row of `signoff/ldo.toml`.
+
+![The drawn core](doc/ldo_core.png)
+
 ## Pins
 
 | pin | direction | range | function |
@@ -55,16 +59,18 @@ The design's own technique is the coupled divider. The divider units and the lar
 
 Every output of the logic is held at 0 while bias_ok is low. The feedback tap reaches the bus through 200 kOhm, so the bus capacitance stays out of the loop. Code 11 never joins vfb to vout.
 
-Closing the feedback tap onto a bus at 0 V would move VOUT by about 250 mV for some 2 ms (bench `function` at tt on an earlier build without the precharge, schematic; see the design notes). When code 10 is selected, the bus is therefore first driven to about 0.6 V, and the tap closes only 110 to 200 us later (row test_tap_delay), when a delay in the test block has run out. Leaving code 10 resets the delay at once, so a glitch through code 10 closes nothing. Because the selection waits for bias_ok, a tester that holds tm_fb high through power-up is served in the same way, and VOUT has settled before the tap closes.
+Closing the feedback tap onto a bus at 0 V would move VOUT by about 250 mV for some 2 ms (bench `function` at tt on an earlier build without the precharge, schematic; see the design notes). When code 10 is selected, the bus is therefore first driven to about 0.6 V, and the tap closes only 115 to 218 us later (row test_tap_delay), when a delay in the test block has run out. Leaving code 10 resets the delay at once, so a glitch through code 10 closes nothing. Because the selection waits for bias_ok, a tester that holds tm_fb high through power-up is served in the same way, and VOUT has settled before the tap closes.
 
-The tester's sequence is:
+The tester loads VOUT with 1 mA (1.2 kOhm) throughout, and its meter reaches ATB through a relay. The sequence is:
 
-1. Code 10, and read 500 us after it is set, or 500 us after VIN reaches 1.62 V where tm_fb is held through power-up. The offset is V(atb) minus VREF.
+1. Code 10. The meter relay closes within 50 us of it, or before VIN rises where tm_fb is held through power-up, and stays closed until the reading. Read 500 us after code 10 is set, or 500 us after VIN reaches 1.62 V where tm_fb is held through power-up. The offset is V(atb) minus VREF.
 2. Code 01, and read VOUT 200 us later with tm_load off.
 3. tm_load on, and read VOUT again 1 ms later. The load current is the change in supply current. The lead-lag network leaves a tail of some 50 us in VOUT, so a reading 200 us after the load change overstates the load regulation several times over.
 4. Code 00 to leave the test mode.
 
-A reading taken before the feedback tap has closed returns the precharge level, which lies within a few mV of the true reading, so the wait in step 1 must never be shortened.
+A reading taken before the feedback tap has closed returns the precharge level, which lies within a few mV of the true reading, so the wait in step 1 must never be shortened. The precharge serves only a meter that is on the bus before the tap closes. A relay closing 300 us into code 10 onto a cable left at 0 V lifts VOUT by 234 to 262 mV and leaves the reading 2 to 2.7 mV off 500 us later (bench `function` at the five corners on commit 10341f9), while one closing at 50 us moves VOUT by at most 0.38 mV (rows test_meter_vout and test_meter_read). Without the 1 mA load, the offset reads up to 34 mV high at ff_hot, where the pass leakage lifts VOUT, and up to 7 mV high at ff_cold (a copy of the bench `testseq` without its load, run once at each corner; see the design notes).
+
+The loop is judged with the capacitor straight on the pin and again behind 2 nH and 50 mOhm of bond and trace, with 0, 200 pF or 2 nF of capacitance on the die side (row package_phase_margin). Every unity-gain crossing up to 100 MHz is judged, and in every case the only one is the loop's own, between 9 and 270 kHz.
 
 The regulator is specified from 1 mA to 50 mA. At no load and 125 C the pass device's leakage lifts VOUT (1.96 V at ff_hot, bench `iq` run by `signoff sim` at that corner, schematic), and the no-load phase margin is low, so the load must never fall below 1 mA.
 
@@ -114,19 +120,23 @@ The rows from ea_offset_sigma down are the project's own. The rows marked listed
 
 ## Commands
 
-Two tools are needed besides the kit under `$PDK_ROOT`: ngspice and `signoff`, the project's sign-off command. `signoff` runs every bench at the corners and mismatch samples that `signoff/ldo.limits.toml` sets and judges each figure against the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the list of rows not yet met and parts not yet built.
+The tools needed besides the kit under `$PDK_ROOT` are ngspice, Magic, the klayout Python module and `signoff`, the project's sign-off command. `signoff` runs every bench at the corners and mismatch samples that `signoff/ldo.limits.toml` sets and judges each figure against the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the list of rows not yet met and parts not yet built.
 
+- `make layout` draws the core into `build/gds/ldo_core.gds` (Magic writes the device cells, `$PYTHON_EXE` or python3 with klayout places and wires them).
 - `make sim` runs every bench of the regulator once at the typical corner and prints its figures.
-- `make test` runs what CI runs: the unit tests, `signoff run signoff/ldo.toml` whole, and then prints `signoff/pending`.
+- `make test` runs what CI runs: the layout, the unit tests, `signoff run` on `signoff/core.toml` and `signoff/ldo.toml` whole, and then prints `signoff/pending`.
+- `make crossings` runs the shorter benches once at eight process crossings outside CI (`sweeps/crossings.toml`); `doc/crossings.md` records the run.
 
-Both stop with a message when `PDK_ROOT` or `signoff` is missing. The whole of `.ci/run` took 5.1 minutes on 8 cores in the run named above, 4.9 of them in the sign-off's benches.
+They stop with a message when `PDK_ROOT`, `signoff`, ngspice or Magic is missing. The whole of `.ci/run` took 5.1 minutes on 8 cores in the run named above, 4.9 of them in the sign-off's benches.
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block, and the two levels above them |
-| benches/ | ngspice decks, one a bench, and the stability bench's loop-gain script (`stb_margins.py`) |
-| signoff/ | the locked limits, the configuration and the pending list |
-| tests/ | unit tests of the project's own measurement code |
-| doc/ | design review, design notes |
+| benches/ | ngspice decks, one a bench, and the stability benches' loop-gain scripts (`stb_margins.py`, `stbpkg_margins.py`) |
+| signoff/ | the locked limits, the regulator's and the drawn core's configurations, and the pending list |
+| layout/ | the core's drawing script, the Magic script for its device cells, and the script for its picture |
+| sweeps/ | the process crossings, run outside CI |
+| tests/ | unit tests of the project's own measurement code and of the core's centroids, and the planted faults |
+| doc/ | design review, design notes, the crossing run, the core's picture |

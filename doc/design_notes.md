@@ -96,7 +96,7 @@ The bench `ea` first fed the gain stage from an ideal 2 uA source. Fed from `ldo
 
 Three changes were tried and dropped. Three buffer transconductors in parallel lowered the ea_out that 50 mA needs and mended ss_hot, but left ff_hot at 1 mA with 58.5 dB, because ea_out then sits too low. A shorter level shift (l = 90 um) made ss_hot worse. A 40/10 um mirror with the level shift at l = 115 um gave 61.8 dB at fs, 1.62 V, 125 C and high resistors.
 
-Fix: a 40/10 um lvt mirror (was 20/10), its degeneration cut from 92 to 69 kOhm (two res_high_po_1p41 of l = 150 um), and the level shift cut to 400 kOhm (four res_high_po_0p35 of l = 100 um). The mirror's lower Vsg and the smaller shift leave the reference cascode out of its triode region at hot, fast pfet corners. The bench now takes its bias from `ldo_bias`. Over 20 samples at ss_hot, ea_out at 50 mA reaches 1.065 V against a 62 dB range top of 1.10 to 1.15 V, and at ff_hot ea_out at 1 mA falls to 0.424 V, where the least gain is 63.1 dB (`signoff sim signoff/ldo.toml ea --corner ss_hot,ff_hot`, on the working tree that became the commit which draws the core).
+Fix: a 40/10 um lvt mirror (was 20/10), its degeneration cut from 92 to 69 kOhm (two res_high_po_1p41 of l = 150 um), and the level shift cut to 400 kOhm (four res_high_po_0p35 of l = 100 um). The mirror's lower Vsg and the smaller shift leave the reference cascode out of its triode region at hot, fast pfet corners. The bench now takes its bias from `ldo_bias`. Over 20 samples at ss_hot, ea_out at 50 mA reaches 1.065 V against a 62 dB range top of 1.10 to 1.15 V, and at ff_hot ea_out at 1 mA falls to 0.424 V, where the least gain is 63.1 dB (`signoff sim signoff/ldo.toml ea --corner ss_hot,ff_hot` on commit 4a2dc37).
 
 ## The tap delay was read at the wrong node
 
@@ -108,7 +108,36 @@ Fix: the bench drives a second copy of the test logic from the delay and reads w
 
 With the 24 x 24 um Cff, the drawn core's |vfb/vsense| fell 7.9 % below its DC value at 1 MHz at ff_hot, against 7.1 % on the schematic, with only 0.1 % left to the row. The extracted wiring adds about 140 fF from vfb to the tail, the substrate and the pair's drains, against only 51 fF from vfb to vsense, so the lower leg gained more than Cff.
 
-Fix: Cff of 25 x 25 um. The drawn core now reads 0.19 % at tt, 6.42 % at ss_cold and 6.50 % at ff_hot against 8 % (`signoff run signoff/core.toml`).
+Fix: Cff of 25 x 25 um. The drawn core now reads 0.19 % at tt, 6.42 % at ss_cold and 6.50 % at ff_hot against 8 % (`signoff run signoff/core.toml` on commit 4a2dc37).
+
+## The drawn core against the schematic
+
+The table compares the regulator with the extracted core and with the core's schematic, at tt and ss_cold, on commit 4a2dc37. The schematic column was run with `signoff sim signoff/ldo.toml dc stb --corner tt,ss_cold --schematic` and `signoff sim signoff/core.toml core --corner tt,ss_cold,ff_hot --schematic`, the extracted one by the same commands without `--schematic` and by `signoff run signoff/core.toml`. The schematic column carries no wire loads on the core's nets, because the estimates (20 fF on vfb, 10 fF on dref, dfb and tail) left ldo_reg with this commit.
+
+| figure | tt, schematic | tt, extracted | ss_cold, schematic | ss_cold, extracted | limit |
+|---|---|---|---|---|---|
+| total_error, worst of 20 samples | 0.248 % | 0.229 % | 0.242 % | 0.240 % | at most 1.5 % |
+| total_error, nominal sample | 0.0074 % | 0.0074 % | 0.0070 % | 0.0070 % | |
+| phase_margin | 70.20 deg | 70.17 deg | 73.26 deg | 73.23 deg | at least 50 deg |
+| core_flatness | 0.69 % | 0.19 % | 7.58 % | 6.42 % | at most 8 % |
+
+At ff_hot the core row reads 5.79 % on the schematic and 6.50 % extracted. The extracted wiring capacitance is 194 fF on vfb (51 fF of it to vsense), 77 fF on dref, 74 fF on dfb and 519 fF on tail, of which about 320 fF is the pair's well to the substrate (`ldo_core.spice` in `build/signoff/core/netlists`).
+
+The total error moves by less than a tenth of its margin. Its samples differ only because the extracted netlist names the core's devices differently, so the mismatch run draws them afresh; the nominal sample gives the same DC error to five digits. The core row moves by more than a tenth of its margin at ss_cold and ff_hot. The wiring adds more capacitance from vfb to the tail, the drains and the substrate than from vfb to vsense, which lowers the feedback factor at high frequency. That trims the lead that Cff gives at ss_cold and deepens the droop at ff_hot, and the Cff was sized on the extracted core for that reason.
+
+## A meter connected after the tap closed kicked VOUT
+
+The precharge holds the bus at half of VOUT only until the feedback tap closes, 92 to 220 us after code 10 is set. A tester that closes its meter relay later connects 100 pF of bus and cable at whatever level they were left at. In the bench `function`, with the relay closing 300 us into code 10 onto a cable at 0 V, the tap drew the cable's charge out of vfb through the 200 kOhm isolation, and VOUT rose by 234 to 262 mV over the five corners. 500 us after the relay closed, the reading was still 1.96 to 2.70 mV off vfb. From a cable at 1.2 V, VOUT fell by 16.9 to 27.6 mV. The rise is the larger because only the load pulls VOUT back down.
+
+We found no clean mend in the circuit. Keeping the precharge on with the tap closed pulls the reading towards the precharge level, which is held only within a few mV. A larger isolation resistor slows the reading and raises its leakage error, and a detector that reopens the tap would need a comparator of its own and would still pass charge before it acts.
+
+Fix: the tester's sequence closes the meter relay no later than 50 us after code 10 is set, or before VIN is raised where tm_fb is held through power-up. The precharge then brings the cable to half of VOUT at least 42 us before the tap can close, since the shortest delay is 92 us (sf with 1.98 V, -40 C and low resistors). With the relay at 50 us, VOUT moves by at most 0.38 mV (ss_hot) and the reading is within 0.13 mV of vfb (ss_cold) over the five corners and both cable levels (rows test_meter_vout and test_meter_read, `signoff sim signoff/ldo.toml function` at each corner on commit 10341f9). At that sf crossing a relay at 70 us already gave 1.3 mV and one at 90 us gave 166 mV (scratch copies of the bench, not kept). The bench keeps the 300 us figures printed (late_dev_mv, late_read_mv).
+
+## The tester's sequence ran the regulator at no load
+
+The tester's sequence first put nothing on VOUT but the capacitor and the meter, while every bench that reads the bus carries the 1 mA least load. A copy of the bench `testseq` without its load resistor, run once at ff_cold and ff_hot on commit 4a2dc37, read the offset (V(atb) minus VREF) as +0.85 to +7.34 mV at ff_cold and +14.2 to +34.4 mV at ff_hot, against -0.04 and +0.04 mV with the load. At ff_hot and no load the pass leakage lifts VOUT at about 20 mV/ms, from 1.229 V at 600 us to 1.270 V at 2.6 ms, so the reading depends on when it is taken. At ff_cold nothing sinks the start-up overshoot, and VOUT drifts down by only about 1.4 mV/ms.
+
+Fix: the tester's sequence loads VOUT with 1 mA (1.2 kOhm to ground) throughout, as the benches do.
 
 ## Bench lessons
 
