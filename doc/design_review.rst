@@ -235,7 +235,7 @@ The plan with the code-11 precharge and the replica buffer was reviewed again fr
      - serious
      - The logic stays combinational. Selecting code 10 starts a delay in the test block (5.5 MOhm into 39 pF), the bus is precharged until it ends, and only then does the tap close. A latch armed by code 11 was tried first and dropped (design notes).
      - Bench ``testseq`` (every way into code 10, a 200 ns glitch through 11, 10 after only 10 us of 11), rows test_sequence_vout, test_sequence_read, test_tap_delay and test_logic_table.
-     - Met on the schematic: VOUT moves at most 11.1 mV over the sequences, the reading is within 0.13 mV of vfb, and the delay is 112 to 193 us.
+     - Met with the extracted core (sign-off run on commit b64946d, README): VOUT moves at most 11.1 mV over the sequences, the reading is within 0.131 mV of vfb, and the tap closes 115 to 218 us after code 10.
    * - R27
      - With a precharge a few mV off and the tester reading soon after the tap closes, the reading is still settling, and the plan's 1 nA off leakage per device would give up to 0.2 mV of error each through the 200 kOhm.
      - minor
@@ -280,7 +280,7 @@ The plan with the combinational logic, the precharge in code 10 and the delay be
      - The delay spreads wider than the CI corners show. With the and2 threshold moving from 0.58 to 1.0 V, the reviewer found 69 us at sf with low resistors, -40 C and 1.98 V, and 248 us at fs with high resistors, 125 C and 1.62 V.
      - minor
      - The 500 us read leaves about ten time constants of the tap's settling after 248 us. The bench now reads the closing itself (C1), and the delay was lengthened to 35 units.
-     - Row test_tap_delay at the five corners; ``make crossings`` at eight crossings, recorded in the crossing record, with benches ``function`` and ``testseq`` at the short end.
+     - Row test_tap_delay at the five corners; ``make crossings`` at eight crossings, recorded in the note Process crossings, with benches ``function`` and ``testseq`` at the short end.
      - Closed by the crossing run (commit 10341f9): the tap closes 92.3 us (sf, 1.98 V, -40 C, low resistors) to 286 us (fs, 1.62 V, 125 C, high resistors). The short end misses the row's 100 us floor and is listed, while every reading and VOUT row holds there (C1).
    * - R32
      - The 0.6 nA drawn by the tester through the 200 kOhm (about 243 kOhm at high resistance and 125 C), the leakage allowance and an early reading with 150 pF of cable together exceed 0.3 mV.
@@ -333,7 +333,7 @@ One reviewer read the netlists, benches and configuration of the first build, wi
      - checked
      - Stability cases with the package between the pin and the capacitor, 0, 200 pF and 2 nF on the die, 1 and 50 mA, both ESR ends, every crossing up to 100 MHz judged.
      - Bench ``stbpkg``; row package_phase_margin (five corners).
-     - Met: package_phase_margin at least 64.5 degrees (ff_hot, 2 nF on the die, 1 mA) over the five corners, with one crossing in every case; the package resonance peaks 26 to 30 dB below unity, near 79 MHz at tt and ff_hot (bench ``stbpkg`` at the five corners with the core's schematic, repeated at tt and ff_hot with the extracted core on commit 4a2dc37, 64.5 and 71.0 degrees). At the crossings the least is 64.4 degrees (``make crossings``, commit 10341f9).
+     - Met: package_phase_margin from 64.5 degrees (ff_hot) to 74.1 degrees (ss_cold) over the five corners with the extracted core (sign-off run on commit b64946d, README), the least at 1 mA with 2 nF on the die. Every case has one crossing, and the package resonance peaks 26 to 30 dB below unity, near 79 MHz at tt and ff_hot (bench ``stbpkg`` at the five corners with the core's schematic, before the core was drawn). At the crossings the least is 64.4 degrees (``make crossings``, commit 10341f9).
    * - B5
      - At 1 mA the loop phase dips well below -90 degrees around 1 kHz while the gain is still high, so a conditionally stable loop would not show in the margins.
      - minor
@@ -344,7 +344,7 @@ One reviewer read the netlists, benches and configuration of the first build, wi
 The crossings and the drawn core
 --------------------------------
 
-The process crossings (``make crossings``, recorded in the crossing record) and the drawing of the core gave these findings.
+The process crossings (``make crossings``, recorded in the note Process crossings) and the drawing of the core gave these findings.
 
 .. list-table::
    :header-rows: 1

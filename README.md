@@ -72,51 +72,55 @@ A reading taken before the feedback tap has closed returns the precharge level, 
 
 The loop is judged with the capacitor straight on the pin and again behind 2 nH and 50 mOhm of bond and trace, with 0, 200 pF or 2 nF of capacitance on the die side (row package_phase_margin). Every unity-gain crossing up to 100 MHz is judged, and in every case the only one is the loop's own, between 9 and 270 kHz.
 
-The regulator is specified from 1 mA to 50 mA. At no load and 125 C the pass device's leakage lifts VOUT (1.96 V at ff_hot, bench `iq` run by `signoff sim` at that corner, schematic), and the no-load phase margin is low, so the load must never fall below 1 mA.
+The regulator is specified from 1 mA to 50 mA. At no load and 125 C the pass device's leakage lifts VOUT (1.962 V at ff_hot, from `signoff sim signoff/ldo.toml iq --corner ff_hot` on commit b64946d with the extracted core), and the no-load phase margin is low, so the load must never fall below 1 mA.
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/ldo.toml`, made by `.ci/run` on a fresh clone of commit 1c8e00a and repeated with the same figures on f2eb4e9, and every one is a schematic figure: the core is not drawn yet. The typical corner is tt (1.8 V, 27 C). The worst case is taken over tt, ss_cold, ss_hot, ff_cold and ff_hot, and over the 20 mismatch samples where the row has them. For such rows the tt column gives the worst tt sample. The verdict of that run was SIGNOFF OPEN.
+Every figure below comes from one run of `.ci/run` on a fresh clone of commit b64946d, which ran `signoff run` on `signoff/core.toml` and then on `signoff/ldo.toml`. The commit after it changes only documents and the reasons' text in `signoff/pending`. In every bench that holds the core (input pair, divider and Cff), the core is the drawn one, extracted by Magic with its wiring capacitance, and every other block is simulated from its schematic; the column netlist says which. The rows of the benches `bias` and `testblk` hold no core. The typical corner is tt (1.8 V, 27 C). The worst case is taken over tt, ss_cold, ss_hot, ff_cold and ff_hot, and over the 20 mismatch samples where the row has them. For such rows the tt column gives the worst tt sample. The verdict was SIGNOFF PASS for the core and SIGNOFF OPEN for the regulator.
 
-| row | limit | tt | worst case | status |
-|---|---|---|---|---|
-| function_typ | at most 1.5 % | 0.047 % | (tt only) | met |
-| function | at most 1.5 % | 0.047 % | 0.111 % (ss_hot) | met |
-| total_error | at most 1.5 % | 0.245 % | 0.257 % (ff_hot) | met |
-| load_reg | within 20 mV/A | 1.84 mV/A | 3.06 mV/A (ss_hot) | met |
-| phase_margin | at least 50 deg | 70.3 deg | 63.9 deg (ff_hot) | met |
-| undershoot | at most 40 mV | 25.5 mV | 28.2 mV (ss_hot) | met |
-| testbus_fb | at most 0.3 mV | 0.121 mV | 0.130 mV (ss_cold) | met |
-| testbus_out | at most 0.3 mV | 0.0018 mV | 0.0039 mV (ff_cold) | met |
-| iq | at most 80 uA | 23.6 uA | (tt only) | met |
-| startup | at most 1000 us | 8.5 us | 31.1 us (ss_cold) | met |
-| psrr (stretch) | at least 40 dB | 37.8 dB | 34.4 dB (ff_cold) | missed, listed |
-| noise (stretch) | at most 80 uVrms | 31.3 uVrms | 36.8 uVrms (ss_hot) | met |
-| model_agreement | at most 0.2 % | | | not built, listed |
-| rtl_bench, rtl_reset | 0 | | | not built, listed |
-| flow_slack_slow, flow_slack_fast, flow_route | | | | not built, listed |
-| ea_offset_sigma | at most 0.70 mV | 0.606 mV | (tt only) | met |
-| ea_gain | at least 62 dB | 77.0 dB | 64.3 dB (ss_hot) | met |
-| bias_ok_low_before_start | at most 0.2 V | 0.027 V | 0.048 V (ss_cold) | met |
-| bias_ok_holds | at least 0.9 | 0.996 | 0.996 (ff_hot) | met |
-| phase_margin_fb_tap | at least 50 deg | 60.7 deg | 54.5 deg (ff_hot) | met |
-| testbus_load | 15 to 25 mA | 19.6 mA | 16.1 and 23.8 mA (ss_hot, ff_cold) | met |
-| testbus_load_reg | within 20 mV/A | 2.94 mV/A | 3.79 mV/A (ss_cold) | met |
-| test_read_load_reg | within 20 mV/A | 2.75 mV/A | 3.69 mV/A (ff_hot) | met |
-| test_tap_ron | at most 5000 Ohm | 1340 Ohm | 3085 Ohm (ss_cold) | met |
-| test_tap_leak | at most 1 nA | 0.001 nA | 0.183 nA (ff_hot) | met |
-| test_bus_leak | at most 0.3 nA | 0.002 nA | 0.178 nA (ff_hot) | met |
-| test_logic_table | 0 | 0 | 0 | met |
-| test_logic_levels | 0 | 0 | 0 | met |
-| test_precharge_level | within 10 mV | 1.61 mV | 3.23 mV (ss_cold) | met |
-| test_tap_delay | 100 to 300 us | 148 us | 112 and 193 us (ff_cold, ss_hot) | met |
-| test_tap_vout | at most 18 mV | 0.19 mV | 0.39 mV (ss_hot) | met |
-| test_read_fb | at most 0.3 mV | 0.121 mV | 0.129 mV (ss_cold) | met |
-| test_read_out | at most 0.3 mV | 0.002 mV | 0.003 mV (ss_cold) | met |
-| test_sequence_read | at most 0.3 mV | 0.122 mV | 0.132 mV (ss_cold) | met |
-| test_sequence_vout | at most 18 mV | 3.4 mV | 11.1 mV (ff_hot) | met |
+| row | limit | tt | worst case | netlist | status |
+|---|---|---|---|---|---|
+| function_typ | at most 1.5 % | 0.0467 % | (tt only) | extracted core | met |
+| function | at most 1.5 % | 0.0467 % | 0.111 % (ss_hot) | extracted core | met |
+| total_error | at most 1.5 % | 0.229 % | 0.240 % (ss_cold) | extracted core | met |
+| load_reg | within 20 mV/A | 1.69 mV/A | 2.10 mV/A (ss_cold) | extracted core | met |
+| phase_margin | at least 50 deg | 70.2 deg | 63.7 deg (ff_hot) | extracted core | met |
+| undershoot | at most 40 mV | 25.6 mV | 28.1 mV (ss_hot) | extracted core | met |
+| testbus_fb | at most 0.3 mV | 0.122 mV | 0.130 mV (ss_cold) | extracted core | met |
+| testbus_out | at most 0.3 mV | 0.00184 mV | 0.00399 mV (ff_cold) | extracted core | met |
+| iq | at most 80 uA | 23.6 uA | (tt only) | extracted core | met |
+| startup | at most 1000 us | 9.04 us | 31.5 us (ss_cold) | extracted core | met |
+| psrr (stretch) | at least 40 dB | 38.3 dB | 34.6 dB (ff_cold) | extracted core | missed, listed |
+| noise (stretch) | at most 80 uVrms | 31.8 uVrms | 37.4 uVrms (ss_hot) | extracted core | met |
+| model_agreement | at most 0.2 % | | | | not built, listed |
+| rtl_bench, rtl_reset | 0 | | | | not built, listed |
+| flow_slack_slow, flow_slack_fast, flow_route | | | | | not built, listed |
+| ea_offset_sigma | at most 0.70 mV | 0.518 mV | (tt only) | extracted core | met |
+| ea_gain | at least 62 dB | 76.2 dB | 63.1 dB (ff_hot) | extracted core | met |
+| bias_ok_low_before_start | at most 0.2 V | 0.0268 V | 0.0476 V (ss_cold) | schematic, no core | met |
+| bias_ok_holds | at least 0.9 | 0.996 | 0.996 (ff_hot) | schematic, no core | met |
+| phase_margin_fb_tap | at least 50 deg | 60.6 deg | 54.4 deg (ff_hot) | extracted core | met |
+| package_phase_margin | at least 50 deg | 71.0 deg | 64.5 deg (ff_hot) | extracted core | met |
+| testbus_load | 15 to 25 mA | 19.7 mA | 16.1 mA and 23.8 mA (ss_hot, ff_cold) | extracted core | met |
+| testbus_load_reg | within 20 mV/A | 2.73 mV/A | 3.59 mV/A (ff_hot) | extracted core | met |
+| test_tap_ron | at most 5000 Ohm | 1340 Ohm | 3085 Ohm (ss_cold) | schematic, no core | met |
+| test_tap_leak | at most 1 nA | 0.00107 nA | 0.183 nA (ff_hot) | schematic, no core | met |
+| test_logic_table | 0 | 0 | 0 | schematic, no core | met |
+| test_logic_levels | 0 | 0 | 0 | schematic, no core | met |
+| test_precharge_level | within 10 mV | 1.61 mV | 3.23 mV (ss_cold) | schematic, no core | met |
+| test_tap_vout | at most 18 mV | 0.202 mV | 0.371 mV (ss_hot) | extracted core | met |
+| test_read_fb | at most 0.3 mV | 0.121 mV | 0.129 mV (ss_cold) | extracted core | met |
+| test_read_out | at most 0.3 mV | 0.002 mV | 0.004 mV (ff_cold) | extracted core | met |
+| test_read_load_reg | within 20 mV/A | 2.49 mV/A | 3.50 mV/A (ff_hot) | extracted core | met |
+| test_bus_leak | at most 0.3 nA | 0.00239 nA | 0.178 nA (ff_hot) | schematic, no core | met |
+| test_tap_delay | 100 to 300 us | 158 us | 115 us and 218 us (ff_cold, ss_hot) | schematic, no core | met |
+| test_meter_vout | at most 18 mV | 0.203 mV | 0.378 mV (ss_hot) | extracted core | met |
+| test_meter_read | at most 0.3 mV | 0.121 mV | 0.129 mV (ss_cold) | extracted core | met |
+| test_sequence_read | at most 0.3 mV | 0.121 mV | 0.131 mV (ss_cold) | extracted core | met |
+| test_sequence_vout | at most 18 mV | 3.17 mV | 11.1 mV (ff_hot) | extracted core | met |
+| core_flatness (`signoff/core.toml`) | at most 8 % | 0.19 % | 6.50 % (ff_hot) | drawn core, extracted | met |
 
-The rows from ea_offset_sigma down are the project's own. The rows marked listed stand in `signoff/pending` with their reasons, together with the parts not built yet (the core layout and three of the four planted faults). Outside the table, the same run prints the no-load phase margin (stb.pm_noload_deg, -3.6 degrees at ff_cold), which is why 1 mA is the least load.
+The rows from ea_offset_sigma down are the project's own. The rows marked listed stand in `signoff/pending` with their reasons, together with the parts not built yet (the model, the logic and two of the four planted faults) and two misses at a process crossing (test_tap_ron and test_tap_delay at sf, 1.98 V and -40 C, recorded in the note Process crossings). Outside the table, the same run prints the no-load phase margin (stb.pm_noload_deg, -3.7 degrees at ff_cold), which is why 1 mA is the least load, and the least phase of the loop gain below its crossover (stb.phase_low_min_deg, 15.0 degrees at 341 Hz at ss_hot, at 1 mA), so a conditionally stable loop would show.
 
 ## Commands
 
@@ -125,9 +129,9 @@ The tools needed besides the kit under `$PDK_ROOT` are ngspice, Magic, the klayo
 - `make layout` draws the core into `build/gds/ldo_core.gds` (Magic writes the device cells, `$PYTHON_EXE` or python3 with klayout places and wires them).
 - `make sim` runs every bench of the regulator once at the typical corner and prints its figures.
 - `make test` runs what CI runs: the layout, the unit tests, `signoff run` on `signoff/core.toml` and `signoff/ldo.toml` whole, and then prints `signoff/pending`.
-- `make crossings` runs the shorter benches once at eight process crossings outside CI (`sweeps/crossings.toml`); `doc/crossings.md` records the run.
+- `make crossings` runs the shorter benches once at eight process crossings outside CI (`sweeps/crossings.toml`), and the note Process crossings (`doc/crossings.md`) records the run.
 
-They stop with a message when `PDK_ROOT`, `signoff`, ngspice or Magic is missing. The whole of `.ci/run` took 5.1 minutes on 8 cores in the run named above, 4.9 of them in the sign-off's benches.
+They stop with a message when `PDK_ROOT`, `signoff`, ngspice or Magic is missing. The whole of `.ci/run` took 4.7 minutes on 8 cores in the run named above, 4.2 of them in the regulator's benches and 8 s in the core's DRC, LVS, extraction and row.
 
 ## Layout of the project
 
