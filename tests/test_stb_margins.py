@@ -120,16 +120,23 @@ def test_main_fails_on_missing_cases(tmp_path, monkeypatch):
     assert stb_margins.main() == 1
 
 
-def write_case(folder, index, gain, load, esr, tap=0):
+def write_injections(folder, stem, index, freq, gain, columns):
+    """Both injection tables of one case, with the case's values as extra columns."""
     ratio = 2 * gain + 1  # equal return ratios x give a loop gain of (x - 1) / 2
-    with open(folder / f"stb_tv{index}.dat", "w") as handle:
+    names = " ".join(columns)
+    values = " ".join(str(value) for value in columns.values())
+    with open(folder / f"{stem}_tv{index}.dat", "w") as handle:
         handle.write(" frequency tvr tvi\n")
-        for f, x in zip(FREQ, ratio):
+        for f, x in zip(freq, ratio):
             handle.write(f" {f:.10e} {x.real:.10e} {x.imag:.10e}\n")
-    with open(folder / f"stb_ti{index}.dat", "w") as handle:
-        handle.write(" frequency tir tii load esr tap\n")
-        for f, x in zip(FREQ, ratio):
-            handle.write(f" {f:.10e} {x.real:.10e} {x.imag:.10e} {load} {esr} {tap}\n")
+    with open(folder / f"{stem}_ti{index}.dat", "w") as handle:
+        handle.write(f" frequency tir tii {names}\n")
+        for f, x in zip(freq, ratio):
+            handle.write(f" {f:.10e} {x.real:.10e} {x.imag:.10e} {values}\n")
+
+
+def write_case(folder, index, gain, load, esr, tap=0):
+    write_injections(folder, "stb", index, FREQ, gain, {"load": load, "esr": esr, "tap": tap})
 
 
 def test_main_reports_an_open_no_load_loop_and_judges_the_rest(tmp_path, monkeypatch, capsys):
@@ -291,15 +298,7 @@ def resonant_gain(peak_hz, q_pole, q_zero, freq=PKG_FREQ):
 
 
 def write_pkg_case(folder, index, gain, load, esr, cdie, freq=PKG_FREQ):
-    ratio = 2 * gain + 1
-    with open(folder / f"stbpkg_tv{index}.dat", "w") as handle:
-        handle.write(" frequency tvr tvi\n")
-        for f, x in zip(freq, ratio):
-            handle.write(f" {f:.10e} {x.real:.10e} {x.imag:.10e}\n")
-    with open(folder / f"stbpkg_ti{index}.dat", "w") as handle:
-        handle.write(" frequency tir tii load esr ondie\n")
-        for f, x in zip(freq, ratio):
-            handle.write(f" {f:.10e} {x.real:.10e} {x.imag:.10e} {load} {esr} {cdie}\n")
+    write_injections(folder, "stbpkg", index, freq, gain, {"load": load, "esr": esr, "ondie": cdie})
 
 
 def write_pkg_cases(folder, resonant=None):
