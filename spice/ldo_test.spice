@@ -35,8 +35,14 @@ xfbn vfb_tap fb_on atb vss sky130_fd_pr__nfet_01v8 w=5 l=0.35 ad=1.45 as=1.45 pd
 xfbp vfb_tap fb_off atb vin sky130_fd_pr__pfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * OUTPUT TAP
+* The pfet sits in a well of its own, switched to vsense while the tap is on and to vin while it is off.
+* With its well at vin the body effect left the pfet 65 mV below threshold at sf, 1.98 V and -40 C
+* (11.3 kOhm). Off, the well is back at vin, so the bus may sit at either rail without forward bias.
 xoutn vsense out_on atb vss sky130_fd_pr__nfet_01v8 w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xoutp vsense out_off atb vin sky130_fd_pr__pfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xoutp vsense out_off atb out_well sky130_fd_pr__pfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* well switches, long so that the one to vsense leaks little into the sense line when off
+xwellon out_well out_off vsense vin sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwelloff out_well out_on vin vin sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * BUS PRECHARGE
 * Closing the feedback tap onto a bus at 0 V drew 60 pC out of vfb and lifted VOUT by 250 mV for 2 ms.
@@ -48,57 +54,85 @@ xpreswitch pre_low pre_tap vss_load vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.
 xpregate pre_mid pre_tap atb vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * FEEDBACK TAP DELAY
-* The tap closes 115 to 220 us after code 10 is selected and opens at once when it is left. Until then
+* The tap closes some 110 to 260 us after code 10 is selected (testblk over the corners and the
+* process crossings) and opens at once when it is left. Until then
 * the bus is precharged, so the tap never closes onto a bus left at 0 V or at VOUT, and a glitch
 * through code 10 closes nothing. Because the selection waits for bias_ok, the same delay covers a
-* tester that holds tm_fb through power-up: VOUT has settled before the tap closes. The delay is
-* 35 units of the precharge divider's poly into four 9.8 pF MIM units, so it tracks the bus time
-* constant over the corners. The and2 that closes the tap switches anywhere from 0.36 to 0.54 of vin,
-* which spreads the delay over 3.1 to 1 across the process crossings; 27 units closed it after only
-* 89 us at ff_cold.
-* minimum inverter for the discharge gate, which empties the 39 pF in under 0.1 us
+* tester that holds tm_fb through power-up: VOUT has settled before the tap closes.
+* Two equal RC sections, each 26 poly units into two 9.8 pF MIM units, follow each other. The first
+* charges from fb_sel until its inverter trips at k of vin, after tau ln(1/(1-k)), and the second
+* discharges from vin until an equal inverter trips, after tau ln(1/k). The sum, tau ln(1/(k(1-k))),
+* is flat in k near a half, so the inverters' threshold drops out. One section into the and2 alone
+* spread the delay 3.1 to 1 over the process crossings, mostly through that threshold.
+* minimum inverter for the reset gates, which empty or fill 20 pF in under 0.2 us
 xselinvn sel_off fb_sel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xselinvp sel_off fb_sel vin vin sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdelay01 fb_sel delay01 vss sky130_fd_pr__res_high_po_0p35 l=200
-xdelay02 delay01 delay02 vss sky130_fd_pr__res_high_po_0p35 l=200
-xdelay03 delay02 delay03 vss sky130_fd_pr__res_high_po_0p35 l=200
-xdelay04 delay03 delay04 vss sky130_fd_pr__res_high_po_0p35 l=200
-xdelay05 delay04 delay05 vss sky130_fd_pr__res_high_po_0p35 l=200
-xdelay06 delay05 delay06 vss sky130_fd_pr__res_high_po_0p35 l=200
-xdelay07 delay06 delay07 vss sky130_fd_pr__res_high_po_0p35 l=200
-xdelay08 delay07 delay08 vss sky130_fd_pr__res_high_po_0p35 l=200
-xdelay09 delay08 delay09 vss sky130_fd_pr__res_high_po_0p35 l=200
-xdelay10 delay09 delay10 vss sky130_fd_pr__res_high_po_0p35 l=200
-xdelay11 delay10 delay11 vss sky130_fd_pr__res_high_po_0p35 l=200
-xdelay12 delay11 delay12 vss sky130_fd_pr__res_high_po_0p35 l=200
-xdelay13 delay12 delay13 vss sky130_fd_pr__res_high_po_0p35 l=200
-xdelay14 delay13 delay14 vss sky130_fd_pr__res_high_po_0p35 l=200
-xdelay15 delay14 delay15 vss sky130_fd_pr__res_high_po_0p35 l=200
-xdelay16 delay15 delay16 vss sky130_fd_pr__res_high_po_0p35 l=200
-xdelay17 delay16 delay17 vss sky130_fd_pr__res_high_po_0p35 l=200
-xdelay18 delay17 delay18 vss sky130_fd_pr__res_high_po_0p35 l=200
-xdelay19 delay18 delay19 vss sky130_fd_pr__res_high_po_0p35 l=200
-xdelay20 delay19 delay20 vss sky130_fd_pr__res_high_po_0p35 l=200
-xdelay21 delay20 delay21 vss sky130_fd_pr__res_high_po_0p35 l=200
-xdelay22 delay21 delay22 vss sky130_fd_pr__res_high_po_0p35 l=200
-xdelay23 delay22 delay23 vss sky130_fd_pr__res_high_po_0p35 l=200
-xdelay24 delay23 delay24 vss sky130_fd_pr__res_high_po_0p35 l=200
-xdelay25 delay24 delay25 vss sky130_fd_pr__res_high_po_0p35 l=200
-xdelay26 delay25 delay26 vss sky130_fd_pr__res_high_po_0p35 l=200
-xdelay27 delay26 delay27 vss sky130_fd_pr__res_high_po_0p35 l=200
-xdelay28 delay27 delay28 vss sky130_fd_pr__res_high_po_0p35 l=200
-xdelay29 delay28 delay29 vss sky130_fd_pr__res_high_po_0p35 l=200
-xdelay30 delay29 delay30 vss sky130_fd_pr__res_high_po_0p35 l=200
-xdelay31 delay30 delay31 vss sky130_fd_pr__res_high_po_0p35 l=200
-xdelay32 delay31 delay32 vss sky130_fd_pr__res_high_po_0p35 l=200
-xdelay33 delay32 delay33 vss sky130_fd_pr__res_high_po_0p35 l=200
-xdelay34 delay33 delay34 vss sky130_fd_pr__res_high_po_0p35 l=200
-xdelay35 delay34 fb_done vss sky130_fd_pr__res_high_po_0p35 l=200
-xcdelay1 fb_done vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-xcdelay2 fb_done vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-xcdelay3 fb_done vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-xcdelay4 fb_done vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-xdischarge fb_done sel_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* first section, charging
+xrise01 fb_sel rise01 vss sky130_fd_pr__res_high_po_0p35 l=200
+xrise02 rise01 rise02 vss sky130_fd_pr__res_high_po_0p35 l=200
+xrise03 rise02 rise03 vss sky130_fd_pr__res_high_po_0p35 l=200
+xrise04 rise03 rise04 vss sky130_fd_pr__res_high_po_0p35 l=200
+xrise05 rise04 rise05 vss sky130_fd_pr__res_high_po_0p35 l=200
+xrise06 rise05 rise06 vss sky130_fd_pr__res_high_po_0p35 l=200
+xrise07 rise06 rise07 vss sky130_fd_pr__res_high_po_0p35 l=200
+xrise08 rise07 rise08 vss sky130_fd_pr__res_high_po_0p35 l=200
+xrise09 rise08 rise09 vss sky130_fd_pr__res_high_po_0p35 l=200
+xrise10 rise09 rise10 vss sky130_fd_pr__res_high_po_0p35 l=200
+xrise11 rise10 rise11 vss sky130_fd_pr__res_high_po_0p35 l=200
+xrise12 rise11 rise12 vss sky130_fd_pr__res_high_po_0p35 l=200
+xrise13 rise12 rise13 vss sky130_fd_pr__res_high_po_0p35 l=200
+xrise14 rise13 rise14 vss sky130_fd_pr__res_high_po_0p35 l=200
+xrise15 rise14 rise15 vss sky130_fd_pr__res_high_po_0p35 l=200
+xrise16 rise15 rise16 vss sky130_fd_pr__res_high_po_0p35 l=200
+xrise17 rise16 rise17 vss sky130_fd_pr__res_high_po_0p35 l=200
+xrise18 rise17 rise18 vss sky130_fd_pr__res_high_po_0p35 l=200
+xrise19 rise18 rise19 vss sky130_fd_pr__res_high_po_0p35 l=200
+xrise20 rise19 rise20 vss sky130_fd_pr__res_high_po_0p35 l=200
+xrise21 rise20 rise21 vss sky130_fd_pr__res_high_po_0p35 l=200
+xrise22 rise21 rise22 vss sky130_fd_pr__res_high_po_0p35 l=200
+xrise23 rise22 rise23 vss sky130_fd_pr__res_high_po_0p35 l=200
+xrise24 rise23 rise24 vss sky130_fd_pr__res_high_po_0p35 l=200
+xrise25 rise24 rise25 vss sky130_fd_pr__res_high_po_0p35 l=200
+xrise26 rise25 delay_rise vss sky130_fd_pr__res_high_po_0p35 l=200
+xcrise1 delay_rise vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xcrise2 delay_rise vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xriseclear delay_rise sel_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* threshold inverters, equal and 2 um long, so the slow inputs draw at most a few uA through them
+xrisetripn rise_done_n delay_rise vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrisetripp rise_done_n delay_rise vin vin sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfalltripn fb_done delay_fall vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xfalltripp fb_done delay_fall vin vin sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* second section, discharging
+xfall01 rise_done_n fall01 vss sky130_fd_pr__res_high_po_0p35 l=200
+xfall02 fall01 fall02 vss sky130_fd_pr__res_high_po_0p35 l=200
+xfall03 fall02 fall03 vss sky130_fd_pr__res_high_po_0p35 l=200
+xfall04 fall03 fall04 vss sky130_fd_pr__res_high_po_0p35 l=200
+xfall05 fall04 fall05 vss sky130_fd_pr__res_high_po_0p35 l=200
+xfall06 fall05 fall06 vss sky130_fd_pr__res_high_po_0p35 l=200
+xfall07 fall06 fall07 vss sky130_fd_pr__res_high_po_0p35 l=200
+xfall08 fall07 fall08 vss sky130_fd_pr__res_high_po_0p35 l=200
+xfall09 fall08 fall09 vss sky130_fd_pr__res_high_po_0p35 l=200
+xfall10 fall09 fall10 vss sky130_fd_pr__res_high_po_0p35 l=200
+xfall11 fall10 fall11 vss sky130_fd_pr__res_high_po_0p35 l=200
+xfall12 fall11 fall12 vss sky130_fd_pr__res_high_po_0p35 l=200
+xfall13 fall12 fall13 vss sky130_fd_pr__res_high_po_0p35 l=200
+xfall14 fall13 fall14 vss sky130_fd_pr__res_high_po_0p35 l=200
+xfall15 fall14 fall15 vss sky130_fd_pr__res_high_po_0p35 l=200
+xfall16 fall15 fall16 vss sky130_fd_pr__res_high_po_0p35 l=200
+xfall17 fall16 fall17 vss sky130_fd_pr__res_high_po_0p35 l=200
+xfall18 fall17 fall18 vss sky130_fd_pr__res_high_po_0p35 l=200
+xfall19 fall18 fall19 vss sky130_fd_pr__res_high_po_0p35 l=200
+xfall20 fall19 fall20 vss sky130_fd_pr__res_high_po_0p35 l=200
+xfall21 fall20 fall21 vss sky130_fd_pr__res_high_po_0p35 l=200
+xfall22 fall21 fall22 vss sky130_fd_pr__res_high_po_0p35 l=200
+xfall23 fall22 fall23 vss sky130_fd_pr__res_high_po_0p35 l=200
+xfall24 fall23 fall24 vss sky130_fd_pr__res_high_po_0p35 l=200
+xfall25 fall24 fall25 vss sky130_fd_pr__res_high_po_0p35 l=200
+xfall26 fall25 delay_fall vss sky130_fd_pr__res_high_po_0p35 l=200
+xcfall1 delay_fall vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xcfall2 delay_fall vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xfallclear delay_fall fb_sel vin vin sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * LOAD SWITCH DRIVER
 * second stage four times wider, for the 1.5 pF switch gate
