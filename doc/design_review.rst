@@ -281,7 +281,7 @@ The plan with the combinational logic, the precharge in code 10 and the delay be
      - minor
      - The 500 us read leaves about ten time constants of the tap's settling after 248 us. The bench now reads the closing itself (C1), and the delay was lengthened to 35 units.
      - Row test_tap_delay at the five corners; ``make crossings`` at eight crossings, recorded in the note Process crossings, with benches ``function`` and ``testseq`` at the short end.
-     - Closed by the crossing run (commit 10341f9): the tap closes 92.3 us (sf, 1.98 V, -40 C, low resistors) to 286 us (fs, 1.62 V, 125 C, high resistors). The short end misses the row's 100 us floor and is listed, while every reading and VOUT row holds there (C1).
+     - Met at the crossings after the delay was split into two sections (C1): 113 to 259 us (``make crossings``, commit 472993e). On commit 10341f9 the tap closed 92.3 us (sf, 1.98 V, -40 C, low resistors) to 286 us (fs, 1.62 V, 125 C, high resistors).
    * - R32
      - The 0.6 nA drawn by the tester through the 200 kOhm (about 243 kOhm at high resistance and 125 C), the leakage allowance and an early reading with 150 pF of cable together exceed 0.3 mV.
      - minor
@@ -313,7 +313,7 @@ One reviewer read the netlists, benches and configuration of the first build, wi
    * - B1
      - The bus is precharged only until the feedback tap closes. A tester that closes its meter relay later, onto 100 pF of cable left at 0 V or at 1.2 V, draws the cable's charge through the 200 kOhm isolation. Simulated with the relay at 300 us into code 10: VOUT rose by 234 to 262 mV from a cable at 0 V and fell by 17 to 28 mV from one at 1.2 V, and the reading was still 2.0 to 2.7 mV off 500 us later (bench ``function`` at the five corners, commit 10341f9).
      - serious
-     - No clean circuit mend was found (design notes). The tester's sequence closes the relay within 50 us of code 10, or before VIN rises where tm_fb is held through power-up, which leaves at least 42 us of precharge before the shortest delay (92 us at the sf crossing).
+     - No clean circuit mend was found (design notes). The tester's sequence closes the relay within 50 us of code 10, or before VIN rises where tm_fb is held through power-up, which leaves at least 63 us of precharge before the shortest delay (113 us at the sf crossing, ``make crossings``, commit 472993e).
      - Rows test_meter_vout and test_meter_read (relay at 50 us, cable at 0 V and 1.2 V, five corners); the 300 us figures stay printed (late_dev_mv, late_read_mv).
      - Met with the stated connection order: VOUT moves at most 0.38 mV and the reading is within 0.13 mV of vfb (same run); 0.19 and 0.10 mV at the sf crossing.
    * - B2
@@ -359,9 +359,9 @@ The process crossings (``make crossings``, recorded in the note Process crossing
    * - C1
      - The tap delay was read where the RC node crossed half of VIN, but the tap closes where the and2 cell switches, at 0.36 to 0.54 of VIN. At ff_cold the tap closed at 89 us while the row read 112 us.
      - minor
-     - The bench reads the closing from a second copy of the logic, and the delay is 35 resistor units (was 27).
-     - Row test_tap_delay.
-     - Met at the five corners, 115 to 218 us. Missed at the sf crossing with 1.98 V, -40 C and low resistors (92.3 us, ``make crossings``, commit 10341f9), where the delay's spread (3.1 to 1 over the crossings) exceeds the row's 3 to 1; listed in the pending list. Every reading and VOUT row of benches ``function`` and ``testseq`` holds at that crossing (test_sequence_vout 2.72 mV, test_meter_vout 0.19 mV).
+     - The bench reads the closing from a second copy of the logic. The delay is two equal RC sections, each read by an inverter, whose sum does not depend on the inverters' threshold to first order; one section of 35 units into the and2 spread 3.1 to 1 over the crossings and gave 92.3 us at sf with 1.98 V, -40 C and low resistors (``make crossings``, commit 10341f9).
+     - Row test_tap_delay; ``make crossings``; benches ``function`` and ``testseq`` at both ends of the delay.
+     - Met at the eight crossings, 113 to 259 us, a spread of 2.29 to 1 (``make crossings``, commit 472993e). Every row of ``function`` and ``testseq`` holds at both ends (test_sequence_vout 2.72 and 5.10 mV, same commit).
    * - C2
      - At fs, 1.62 V, 125 C and high resistors the gain stage's reference cascode sat at its Vdsat, and 5 of 20 samples fell below 62 dB (58.5 dB) on commit 28d2d19.
      - serious
@@ -371,9 +371,9 @@ The process crossings (``make crossings``, recorded in the note Process crossing
    * - C3
      - At sf, 1.98 V and -40 C both devices of the output tap's gate are below threshold, because the pfet's well sits at VIN, and the tap measures about 11 kOhm against the row's 5 kOhm.
      - minor
-     - None yet. The readings still hold there, since 11 kOhm into 100 pF settles in about 1 us.
+     - The pfet sits in a well of its own, switched to vsense while the tap is on and to VIN while it is off.
      - Row test_tap_ron at the five corners; the crossing run.
-     - Missed at that crossing, 11253 Ohm (``make crossings``, commit 10341f9), listed in the pending list; test_read_out there is 0.012 mV.
+     - Met: 1638 Ohm at that crossing (``make crossings``, commit 472993e), against 11253 Ohm on commit 10341f9; the off leakage is unchanged.
    * - C4
      - With the 24 um Cff the drawn core's feedback factor drooped 7.9 % at 1 MHz at ff_hot, against the row's 8 %, because the wiring loads vfb more towards ground than towards vsense.
      - minor

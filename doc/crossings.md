@@ -19,7 +19,7 @@ The kit moves resistors and capacitors together, both low or both high. A corner
 
 ## The run
 
-Both runs of this note were made on commit 10341f9, in the project's checkout, with the circuits, benches, layout script and configurations of that commit. The main run is
+The main run of this note was made on commit 472993e, in the project's checkout, with the circuits, benches, layout script and configurations of the crossing benches as in that commit. It is
 
 ```
 make crossings
@@ -33,7 +33,9 @@ signoff sim sweeps/crossings.toml dc stb stbpkg step iq startup testbus ea testb
   --samples 0 --out build/crossings -j 3
 ```
 
-It took 166 s (2.8 minutes) on 3 cores, drawing included, and ended with a non-zero exit, because rows test_tap_ron and test_tap_delay were missed at xsf_hv_cold_rlo. The target fails when any run fails or any row that `signoff sim` judges is missed. Every bench ran at every crossing and checked that the bias block was alive.
+It took 174 s (2.9 minutes) on 3 cores, drawing included, and exited with 0: every row that `signoff sim` judges was met at every crossing. The target fails when any run fails or any row that `signoff sim` judges is missed. Every bench ran at every crossing and checked that the bias block was alive.
+
+The same command on commit 10341f9, before the test block's output tap and feedback tap delay were mended, exited non-zero, because rows test_tap_ron and test_tap_delay were missed at xsf_hv_cold_rlo. The two sections on those rows below give its figures. Between the two runs only the test block changed, and every other figure of the tables moved by less than its last printed digit, apart from testbus_out, which follows the output tap's resistance, and the startup time at four crossings, which moved by 0.03 to 0.25 us.
 
 With `--samples 0`, `signoff sim` leaves the rows that have mismatch samples out of its judgement, but every bench still runs once at the nominal sample, without mismatch. Those rows (total_error, testbus_fb, testbus_out, testbus_load, ea_gain and ea_offset_sigma) are compared with their limits below by hand, at the nominal sample only. The rows iq and package_phase_margin are judged by `signoff sim` at every crossing, although the limit of iq is set at 1.8 V and 27 C alone.
 
@@ -84,11 +86,11 @@ Every figure in these tables comes from the `make crossings` run above, except t
 | least phase below crossover | 17.0 deg at 616 Hz | printed |
 | undershoot | 28.7 mV | met |
 | testbus_fb | 0.062 mV | met at the nominal sample |
-| testbus_out | 0.000846 mV | met at the nominal sample |
+| testbus_out | 0.000784 mV | met at the nominal sample |
 | testbus_load | 21.3 mA | met at the nominal sample |
 | testbus_load_reg | 3.34 mV/A | met |
 | iq | 29.7 uA | met (limit set at tt) |
-| startup | 0.913 us | met |
+| startup | 1.16 us | met |
 | ea_gain | 72.8 dB | met at the nominal sample |
 | ea offset, nominal | 0.0591 mV | printed |
 | test_tap_ron | 1247 Ohm | met |
@@ -97,7 +99,7 @@ Every figure in these tables comes from the `make crossings` run above, except t
 | test_logic_table | 0 | met |
 | test_logic_levels | 0 | met |
 | test_precharge_level | 2.65 mV | met |
-| test_tap_delay | 140 us | met |
+| test_tap_delay | 144 us | met |
 | no-load VOUT | 1.6056 V | printed |
 | no-load phase margin | no crossover at no load | printed |
 
@@ -114,11 +116,11 @@ Every figure in these tables comes from the `make crossings` run above, except t
 | least phase below crossover | 20.6 deg at 443 Hz | printed |
 | undershoot | 29.3 mV | met |
 | testbus_fb | 0.0827 mV | met at the nominal sample |
-| testbus_out | 0.000873 mV | met at the nominal sample |
+| testbus_out | 0.000812 mV | met at the nominal sample |
 | testbus_load | 16.2 mA | met at the nominal sample |
 | testbus_load_reg | 3.8 mV/A | met |
 | iq | 21.7 uA | met (limit set at tt) |
-| startup | 6.05 us | met |
+| startup | 5.92 us | met |
 | ea_gain | 75.6 dB | met at the nominal sample |
 | ea offset, nominal | 0.0659 mV | printed |
 | test_tap_ron | 1249 Ohm | met |
@@ -127,7 +129,7 @@ Every figure in these tables comes from the `make crossings` run above, except t
 | test_logic_table | 0 | met |
 | test_logic_levels | 0 | met |
 | test_precharge_level | 2.03 mV | met |
-| test_tap_delay | 236 us | met |
+| test_tap_delay | 259 us | met |
 | no-load VOUT | 1.6095 V | printed |
 | no-load phase margin | no crossover at no load | printed |
 
@@ -144,20 +146,20 @@ Every figure in these tables comes from the `make crossings` run above, except t
 | least phase below crossover | 14.1 deg at 588 Hz | printed |
 | undershoot | 24.1 mV | met |
 | testbus_fb | 0.0971 mV | met at the nominal sample |
-| testbus_out | 0.00364 mV | met at the nominal sample |
+| testbus_out | 0.00165 mV | met at the nominal sample |
 | testbus_load | 23.7 mA | met at the nominal sample |
 | testbus_load_reg | 2.85 mV/A | met |
 | iq | 24.9 uA | met (limit set at tt) |
 | startup | 23.6 us | met |
 | ea_gain | 77.5 dB | met at the nominal sample |
 | ea offset, nominal | 0.0136 mV | printed |
-| test_tap_ron | 3085 Ohm | met |
-| test_tap_leak | 0.000781 nA | met |
+| test_tap_ron | 1296 Ohm | met |
+| test_tap_leak | 0.00042 nA | met |
 | test_bus_leak | 0.00276 nA | met |
 | test_logic_table | 0 | met |
 | test_logic_levels | 0 | met |
 | test_precharge_level | 4.12 mV | met |
-| test_tap_delay | 110 us | met |
+| test_tap_delay | 115 us | met |
 | no-load VOUT | 1.2001 V | printed |
 | no-load phase margin | 6.08 deg | printed |
 
@@ -174,20 +176,20 @@ Every figure in these tables comes from the `make crossings` run above, except t
 | least phase below crossover | 24.6 deg at 578 Hz | printed |
 | undershoot | 22.2 mV | met |
 | testbus_fb | 0.138 mV | met at the nominal sample |
-| testbus_out | 0.00371 mV | met at the nominal sample |
+| testbus_out | 0.00138 mV | met at the nominal sample |
 | testbus_load | 17.9 mA | met at the nominal sample |
 | testbus_load_reg | 3.03 mV/A | met |
 | iq | 18 uA | met (limit set at tt) |
 | startup | 14.9 us | met |
 | ea_gain | 76.9 dB | met at the nominal sample |
 | ea offset, nominal | 0.0729 mV | printed |
-| test_tap_ron | 2963 Ohm | met |
+| test_tap_ron | 887 Ohm | met |
 | test_tap_leak | 0.000781 nA | met |
 | test_bus_leak | 0.00204 nA | met |
 | test_logic_table | 0 | met |
 | test_logic_levels | 0 | met |
 | test_precharge_level | 0.814 mV | met |
-| test_tap_delay | 194 us | met |
+| test_tap_delay | 193 us | met |
 | no-load VOUT | 1.2002 V | printed |
 | no-load phase margin | -1.82 deg | printed |
 
@@ -204,20 +206,20 @@ Every figure in these tables comes from the `make crossings` run above, except t
 | least phase below crossover | 16.3 deg at 460 Hz | printed |
 | undershoot | 24.3 mV | met |
 | testbus_fb | 0.0698 mV | met at the nominal sample |
-| testbus_out | 0.00137 mV | met at the nominal sample |
+| testbus_out | 0.000985 mV | met at the nominal sample |
 | testbus_load | 18.4 mA | met at the nominal sample |
 | testbus_load_reg | 2.94 mV/A | met |
 | iq | 25 uA | met (limit set at tt) |
 | startup | 0 us (in band before VIN reached 1.98 V) | met |
 | ea_gain | 73.9 dB | met at the nominal sample |
 | ea offset, nominal | 0.0405 mV | printed |
-| test_tap_ron | 1059 Ohm | met |
-| test_tap_leak | 0.105 nA | met |
+| test_tap_ron | 639 Ohm | met |
+| test_tap_leak | 0.114 nA | met |
 | test_bus_leak | 0.178 nA | met |
 | test_logic_table | 0 | met |
 | test_logic_levels | 0 | met |
 | test_precharge_level | 1.49 mV | met |
-| test_tap_delay | 138 us | met |
+| test_tap_delay | 161 us | met |
 | no-load VOUT | 1.3363 V | printed |
 | no-load phase margin | no crossover at no load | printed |
 
@@ -234,20 +236,20 @@ Every figure in these tables comes from the `make crossings` run above, except t
 | least phase below crossover | 18.5 deg at 568 Hz | printed |
 | undershoot | 25.7 mV | met |
 | testbus_fb | 0.118 mV | met at the nominal sample |
-| testbus_out | 0.00164 mV | met at the nominal sample |
+| testbus_out | 0.00107 mV | met at the nominal sample |
 | testbus_load | 20.3 mA | met at the nominal sample |
 | testbus_load_reg | 3.55 mV/A | met |
 | iq | 20.5 uA | met (limit set at tt) |
 | startup | 25.4 us | met |
 | ea_gain | 75.8 dB | met at the nominal sample |
 | ea offset, nominal | 0.0436 mV | printed |
-| test_tap_ron | 1276 Ohm | met |
-| test_tap_leak | 0.00078 nA | met |
+| test_tap_ron | 1226 Ohm | met |
+| test_tap_leak | 0.00042 nA | met |
 | test_bus_leak | 0.00276 nA | met |
 | test_logic_table | 0 | met |
 | test_logic_levels | 0 | met |
 | test_precharge_level | 3.91 mV | met |
-| test_tap_delay | 194 us | met |
+| test_tap_delay | 153 us | met |
 | no-load VOUT | 1.2001 V | printed |
 | no-load phase margin | 6.08 deg | printed |
 
@@ -264,20 +266,20 @@ Every figure in these tables comes from the `make crossings` run above, except t
 | least phase below crossover | 16.1 deg at 650 Hz | printed |
 | undershoot | 21.3 mV | met |
 | testbus_fb | 0.0998 mV | met at the nominal sample |
-| testbus_out | 0.0132 mV | met at the nominal sample |
+| testbus_out | 0.00222 mV | met at the nominal sample |
 | testbus_load | 23.8 mA | met at the nominal sample |
 | testbus_load_reg | 2.3 mV/A | met |
 | iq | 25.1 uA | met (limit set at tt) |
-| startup | 8.2 us | met |
+| startup | 8.12 us | met |
 | ea_gain | 79.1 dB | met at the nominal sample |
 | ea offset, nominal | 0.0385 mV | printed |
-| test_tap_ron | 11253 Ohm | **missed** |
+| test_tap_ron | 1638 Ohm | met |
 | test_tap_leak | 0.000781 nA | met |
 | test_bus_leak | 0.00204 nA | met |
 | test_logic_table | 0 | met |
 | test_logic_levels | 0 | met |
 | test_precharge_level | 1.18 mV | met |
-| test_tap_delay | 92.3 us | **missed** |
+| test_tap_delay | 113 us | met |
 | no-load VOUT | 1.2001 V | printed |
 | no-load phase margin | 2.93 deg | printed |
 
@@ -294,11 +296,11 @@ Every figure in these tables comes from the `make crossings` run above, except t
 | least phase below crossover | 17.2 deg at 380 Hz | printed |
 | undershoot | 28.6 mV | met |
 | testbus_fb | 0.08 mV | met at the nominal sample |
-| testbus_out | 0.000754 mV | met at the nominal sample |
+| testbus_out | 0.000706 mV | met at the nominal sample |
 | testbus_load | 16.1 mA | met at the nominal sample |
 | testbus_load_reg | 3.4 mV/A | met |
 | iq | 22.1 uA | met (limit set at tt) |
-| startup | 3.87 us | met |
+| startup | 3.90 us | met |
 | ea_gain | 71 dB | met at the nominal sample |
 | ea_gain, 20 samples | 66.9 dB, none under 62 dB | met |
 | ea_offset_sigma, 20 samples | 0.515 mV | met |
@@ -309,7 +311,7 @@ Every figure in these tables comes from the `make crossings` run above, except t
 | test_logic_table | 0 | met |
 | test_logic_levels | 0 | met |
 | test_precharge_level | 2.92 mV | met |
-| test_tap_delay | 286 us | met |
+| test_tap_delay | 221 us | met |
 | no-load VOUT | 1.6082 V | printed |
 | no-load phase margin | no crossover at no load | printed |
 
@@ -326,25 +328,25 @@ Every figure in these tables comes from the `make crossings` run above, except t
 | least phase below crossover | xss_cold_rlo | 14.1 deg at 588 Hz, at 1 mA |
 | undershoot | xff_lv_hot_rhi | 29.3 mV |
 | testbus_fb, nominal | xff_hv_cold_rhi | 0.138 mV |
-| testbus_out, nominal | xsf_hv_cold_rlo | 0.0132 mV |
+| testbus_out, nominal | xsf_hv_cold_rlo | 0.00222 mV |
 | testbus_load, nominal | xfs_lv_hot_rhi and xsf_hv_cold_rlo | 16.1 and 23.8 mA |
 | testbus_load_reg | xff_lv_hot_rhi | 3.80 mV/A |
 | iq | xff_lv_hot_rlo | 29.7 uA |
 | startup | xfs_lv_cold | 25.4 us |
 | ea_gain, nominal | xfs_lv_hot_rhi | 71.0 dB (66.9 dB over 20 samples) |
-| test_tap_ron | xsf_hv_cold_rlo | **11253 Ohm, missed** |
+| test_tap_ron | xsf_hv_cold_rlo | 1638 Ohm |
 | test_tap_leak | xfs_lv_hot_rhi | 0.215 nA |
 | test_bus_leak | xsf_hv_hot | 0.178 nA |
 | test_precharge_level | xss_cold_rlo | 4.12 mV |
-| test_tap_delay | xsf_hv_cold_rlo and xfs_lv_hot_rhi | **92.3 us, missed**, and 286 us |
+| test_tap_delay | xsf_hv_cold_rlo and xff_lv_hot_rhi | 113 us and 259 us |
 
 At every crossing the least phase margin falls at 1 mA with 10 mOhm of ESR. The bench `stbpkg` finds its least margin in the same case with 2 nF on the die, and every one of its cases has a single unity-gain crossing up to 100 MHz. The least phase below crossover also falls at 1 mA at every crossing, from 14.1 to 24.6 deg between 380 and 650 Hz, and `stbpkg` prints the same within 0.1 deg.
 
 ## Output tap resistance at sf and -40 C
 
-Row test_tap_ron is missed at xsf_hv_cold_rlo. The output tap measures 11253 Ohm there, against 5000 Ohm, while the feedback tap is 350 Ohm. The resistor corner plays no part, because the output tap has no resistor. The miss therefore belongs to sf at -40 C and 1.98 V. The tap itself is unchanged since 28d2d19, where the same crossing gave 11250 Ohm.
+On 10341f9 row test_tap_ron was missed at xsf_hv_cold_rlo. The output tap measured 11253 Ohm there, against 5000 Ohm, while the feedback tap was 350 Ohm. The resistor corner plays no part, because the output tap has no resistor, so the miss belonged to sf at -40 C and 1.98 V.
 
-Both devices of the gate are below threshold. In the earlier run on 28d2d19 we printed their operating points with a diagnostic deck (the tap alone, closed, bus at 1.19 V), run by `signoff sim --schematic` from a scratch configuration that includes `sweeps/crossings.toml`. The deck is not kept in the project and was not rerun, so the table below is from that earlier run.
+Both devices of the gate were below threshold. In an earlier run on 28d2d19 we printed their operating points with a diagnostic deck (the tap alone, closed, bus at 1.19 V), run by `signoff sim --schematic` from a scratch configuration that includes `sweeps/crossings.toml`. The deck is not kept in the project and was not rerun, so the table below is from that earlier run.
 
 | corner | VIN | pfet Vsg | pfet \|Vth\| | nfet Vgs | nfet Vth | on-resistance |
 |---|---|---|---|---|---|---|
@@ -353,11 +355,9 @@ Both devices of the gate are below threshold. In the earlier run on 28d2d19 we p
 | ss_cold | 1.62 V | 1.19 V | 1.160 V | 0.43 V | 0.935 V | 3080 Ohm |
 | xfs_lv_cold | 1.62 V | 1.19 V | 1.072 V | 0.43 V | 0.951 V | 1280 Ohm |
 
-The run on 10341f9 gives 11253 Ohm at xsf_hv_cold_rlo, 2963 Ohm at xff_hv_cold_rhi (ff, 1.98 V, -40 C), 3085 Ohm at xss_cold_rlo (ss, 1.62 V, -40 C) and 1276 Ohm at xfs_lv_cold, within 5 Ohm of the table's last column.
+The pfet's well sat at VIN. At 1.98 V the well was 0.79 V above the source, and the body effect lifted the threshold above the 1.19 V of Vsg. The kit's sf parameters make the pfet_01v8 the slowest of the four process corners (vth0 moved by 37 mV and mobility cut by 10 %, against 10 mV and 5 % at ss), so sf at -40 C with a high supply is the worst case for this gate.
 
-The 1.2 V tap relies on its pfet, whose well sits at VIN. At 1.98 V the well is 0.79 V above the source, and the body effect lifts the threshold above the 1.19 V of Vsg. The kit's sf parameters make the pfet_01v8 the slowest of the four process corners (vth0 moved by 37 mV and mobility cut by 10 %, against 10 mV and 5 % at ss), so sf at -40 C with a high supply is the worst case for this gate. At ff_cold the pfet has only 26 mV of overdrive, and at xsf_hv_cold_rlo it is 65 mV below threshold. Over VIN at xsf_hv_cold_rlo the diagnostic deck on 28d2d19 gave 4970 Ohm at 1.62 V, 6250 Ohm at 1.7 V, 8340 Ohm at 1.8 V and 10970 Ohm at 1.9 V, so the row misses at sf and -40 C from just above 1.62 V upwards.
-
-The readings themselves still hold at this crossing. testbus_out is 0.0132 mV in this run, and the bench `function` reads VOUT on the bus within 0.012 mV (row test_read_out, run at this crossing on 10341f9 as given under the feedback tap delay). With 100 pF of bus, 11 kOhm is a time constant of about 1.1 us.
+The pfet now sits in a well of its own. Two small pfets switch that well to vsense while the tap is on, which removes the body effect, and back to VIN while it is off, so the bus may sit at either rail without forward-biasing the well. In the main run the output tap measures 1638 Ohm at xsf_hv_cold_rlo and 639 to 1296 Ohm at the other crossings where it sets the row, and testbus_out falls from 0.0132 to 0.00222 mV there. The off leakage is unchanged within 0.01 nA at every crossing (test_tap_leak 0.215 nA and test_bus_leak 0.178 nA at worst). The note Design notes records the cause and the fix.
 
 ## Gain-stage gain at fs, 125 C, 1.62 V and high resistors
 
@@ -373,30 +373,40 @@ It took 33 s and exited with 0. Every sample meets ea_gain, from 66.9 dB (sample
 
 ## Feedback tap delay
 
-The bench `testblk` now takes the delay at the node where the logic closes the feedback tap, so its figure is the closing itself. Row test_tap_delay is missed at xsf_hv_cold_rlo, where the tap closes 92.3 us after code 10 is selected, against the row's floor of 100 us. The longest delay is 286 us, at xfs_lv_hot_rhi, inside the 300 us ceiling.
+On 10341f9 row test_tap_delay was missed at xsf_hv_cold_rlo, where the tap closed 92.3 us after code 10 was selected, against the row's floor of 100 us, and the longest delay was 286 us at xfs_lv_hot_rhi. The delay was one RC section of 35 poly units into four 9.8 pF MIM units, read by the and2 cell that closes the tap. A diagnostic deck on 28d2d19 put most of the 3.1 to 1 spread in that cell's threshold, 0.36 of VIN at xsf_hv_cold_rlo and 0.54 of VIN at xfs_lv_hot_rhi. A longer section alone could not meet both ends, because 100 us at xsf_hv_cold_rlo needed 1.083 times the length, which would have put xfs_lv_hot_rhi at 310 us.
 
-| corner | tap_delay_us, 10341f9 | tap closes, 28d2d19 | result |
+The delay is now two equal sections, each of 26 poly units into two MIM units. The first charges until an inverter trips at a fraction k of VIN, after tau ln(1/(1-k)), and the second discharges from VIN until an equal inverter trips, after tau ln(1/k). Their sum, tau ln(1/(k(1-k))), is flat in k near one half, so the threshold drops out to first order and what remains is the spread of the poly and the MIM.
+
+| corner | tap_delay_us, 472993e | tap_delay_us, 10341f9 | result |
 |---|---|---|---|
-| xff_lv_hot_rlo | 140 us | | met |
-| xff_lv_hot_rhi | 236 us | 182 us | met |
-| xss_cold_rlo | 110 us | 85 us | met |
-| xff_hv_cold_rhi | 194 us | | met |
-| xsf_hv_hot | 138 us | | met |
-| xfs_lv_cold | 194 us | | met |
-| xsf_hv_cold_rlo | **92.3 us** | 71 us | **missed** |
-| xfs_lv_hot_rhi | 286 us | 221 us | met |
+| xff_lv_hot_rlo | 144 us | 140 us | met |
+| xff_lv_hot_rhi | 259 us | 236 us | met |
+| xss_cold_rlo | 115 us | 110 us | met |
+| xff_hv_cold_rhi | 193 us | 194 us | met |
+| xsf_hv_hot | 161 us | 138 us | met |
+| xfs_lv_cold | 153 us | 194 us | met |
+| xsf_hv_cold_rlo | 113 us | **92.3 us** | met (missed on 10341f9) |
+| xfs_lv_hot_rhi | 221 us | 286 us | met |
 
-The third column is the closing that the diagnostic deck of the earlier run measured on 28d2d19, before the delay was lengthened from 27 to 35 poly units. At each of those four crossings the delay grew by 1.29 to 1.30 times, close to 35/27, so the spread is unchanged. The earlier deck put most of it in the threshold of the and2 cell that closes the tap, 0.36 of VIN at xsf_hv_cold_rlo and 0.54 of VIN at xfs_lv_hot_rhi.
+The longest and shortest delays now stand 2.29 to 1 apart, against 3.1 to 1 before, and the ends are the resistor corners, low at xsf_hv_cold_rlo and high at xff_lv_hot_rhi.
 
-The longest and shortest delays of this run stand 3.1 to 1 apart, and the row allows 3 to 1. A longer delay alone cannot meet both ends, because 100 us at xsf_hv_cold_rlo needs 1.083 times the present length, which would put xfs_lv_hot_rhi at 310 us. The spread itself has to narrow, most of all the and2 threshold.
-
-At the short end the benches `function` and `testseq` were run once more on 10341f9, on the nominal sample:
+At both ends the benches `function` and `testseq` were run once more on 472993e, on the nominal sample:
 
 ```
-signoff sim sweeps/crossings.toml testseq function --corner xsf_hv_cold_rlo --samples 0 --out build/xprobe/short_end -j 2
+signoff sim sweeps/crossings.toml testseq function --corner xsf_hv_cold_rlo,xff_lv_hot_rhi --samples 0 --out build/xprobe/delay_ends -j 2
 ```
 
-Every row of the two benches is met there. test_sequence_vout is 2.72 mV, test_sequence_read 0.0997 mV, test_tap_vout 0.18 mV, test_read_fb 0.101 mV, test_read_out 0.012 mV, and with the meter relay closing 50 us into code 10, test_meter_vout is 0.189 mV and test_meter_read 0.0998 mV. A closing at 92 us therefore costs nothing that the sequence reads, and the miss is of the row's own margin. In the earlier run on 28d2d19 the two benches also met every row at xfs_lv_hot_rhi, the long end.
+It took 22 s and exited with 0, and every row of the two benches is met at both crossings.
+
+| row | xsf_hv_cold_rlo | xff_lv_hot_rhi |
+|---|---|---|
+| test_sequence_vout | 2.72 mV | 5.10 mV |
+| test_sequence_read | 0.0998 mV | 0.0826 mV |
+| test_tap_vout | 0.18 mV | 0.54 mV |
+| test_read_fb | 0.0997 mV | 0.0799 mV |
+| test_read_out | 0.001 mV | 0.001 mV |
+| test_meter_vout, relay at 50 us | 0.18 mV | 0.554 mV |
+| test_meter_read, relay at 50 us | 0.0998 mV | 0.0797 mV |
 
 ## No load and the least load of 1 mA
 
@@ -415,4 +425,4 @@ The no-load VOUT is iq.vout_noload_v, VOUT at 1 mA is dc.vout_lo_v, and the phas
 
 ## What was not run
 
-The benches bias, headroom, psrr and noise were not run at the crossings on 10341f9, and function and testseq only at xsf_hv_cold_rlo. The five sign-off corners were not part of these runs. No mismatch samples were run, apart from the bench `ea` at xfs_lv_hot_rhi, so total_error, testbus_fb, testbus_out and testbus_load stand here on their nominal samples alone. The diagnostic decks of the earlier run (the tap's operating points, its on-resistance over VIN, the and2 threshold and the gain stage's operating point) were not rerun.
+The benches bias, headroom, psrr and noise were not run at the crossings, and function and testseq only at xsf_hv_cold_rlo and xff_lv_hot_rhi. The five sign-off corners were not part of these runs. No mismatch samples were run, apart from the bench `ea` at xfs_lv_hot_rhi on 10341f9, so total_error, testbus_fb, testbus_out and testbus_load stand here on their nominal samples alone. The diagnostic decks of the earlier run (the tap's operating points, its on-resistance over VIN, the and2 threshold and the gain stage's operating point) were not rerun.

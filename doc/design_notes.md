@@ -139,6 +139,18 @@ The tester's sequence first put nothing on VOUT but the capacitor and the meter,
 
 Fix: the tester's sequence loads VOUT with 1 mA (1.2 kOhm to ground) throughout, as the benches do.
 
+## The output tap's pfet was below threshold at sf and -40 C
+
+At sf, 1.98 V, -40 C the output tap measured 11253 Ohm against the row's 5000 Ohm (test_tap_ron, `make crossings` on 10341f9). The pfet of the transmission gate had its well at VIN, 0.79 V above its 1.2 V source, and the body effect put its threshold 65 mV above its Vsg. The nfet had only 0.79 V of Vgs, so both devices were below threshold.
+
+Fix: the pfet has a well of its own, switched to vsense by a 1/1 um pfet while the tap is on and to VIN by another while it is off. The tap now measures 1638 Ohm at that crossing and 725 Ohm at tt, and its off leakage is unchanged (`make crossings` on 472993e, and `signoff sim signoff/ldo.toml testblk` at tt on the same circuit).
+
+## The tap delay followed the and2 threshold
+
+The feedback tap's delay was one RC section read by the and2 cell that closes the tap. That cell switches anywhere from 0.36 to 0.54 of VIN over the process crossings, which spread the delay 3.1 to 1, from 92.3 us at sf, 1.98 V, -40 C and low resistors to 286 us at fs, 1.62 V, 125 C and high resistors (`make crossings` on 10341f9). The row allows 100 to 300 us.
+
+Fix: two equal sections in series. The first charges until an inverter trips at k of VIN, and the second, reset to VIN, discharges until an equal inverter trips. Their sum, tau ln(1/(k(1-k))), is flat in k near one half, so the threshold drops out. The delay now runs from 113 to 259 us over the eight crossings, a spread of 2.29 to 1 set by the resistor corners (`make crossings` on 472993e). A meter relay closed 50 us into code 10 now has at least 63 us of precharge before the tap closes.
+
 ## Bench lessons
 
 - The supply in a deck must have a DC value as well as its ramp, because a supply written as a PWL alone is 0 V at the operating point.
