@@ -38,46 +38,15 @@ The core is drawn by `layout/ldo_core.py`, which places the kit's own device cel
 
 ![The drawn core](doc/ldo_core.png)
 
-## Pins
+## Datasheet
 
-| pin | direction | range | function |
-|---|---|---|---|
-| vin | supply | 1.62 to 1.98 V | input supply, also the logic supply |
-| vss | ground | 0 V | quiet ground of the divider, gain stage, bias, buffer and logic |
-| vss_load | ground | 0 V | return of the internal 20 mA test load alone |
-| vout | output | 1.2 V, 1 to 50 mA | to the external 4.7 uF capacitor; also the sense point |
-| vref | input | 0.6 V | reference from the bench through rref |
-| atb | analog | 0 to vin | analog test bus, read by a 1 GOhm tester input with up to 100 pF of bus and cable |
-| tm_fb, tm_out, tm_load | input | VIN logic, pulled down | test-mode pins |
-
-| tm_fb | tm_out | tm_load | on the bus | internal load |
-|---|---|---|---|---|
-| 0 | 0 | x | nothing | tm_load |
-| 1 | 0 | x | precharged to half of VOUT, then vfb through 200 kOhm | tm_load |
-| 0 | 1 | x | vout (sense) | tm_load |
-| 1 | 1 | x | precharged to half of VOUT | tm_load |
-
-Every output of the logic is held at 0 while bias_ok is low. The feedback tap reaches the bus through 200 kOhm, so the bus capacitance stays out of the loop. Code 11 never joins vfb to vout.
-
-Closing the feedback tap onto a bus at 0 V would move VOUT by about 250 mV for some 2 ms (bench `function` at tt on an earlier build without the precharge, schematic; see the design notes). When code 10 is selected, the bus is therefore first driven to about 0.6 V, and the tap closes only 115 to 218 us later (row test_tap_delay), when a delay in the test block has run out. Leaving code 10 resets the delay at once, so a glitch through code 10 closes nothing. Because the selection waits for bias_ok, a tester that holds tm_fb high through power-up is served in the same way, and VOUT has settled before the tap closes.
-
-The tester loads VOUT with 1 mA (1.2 kOhm) throughout, and its meter reaches ATB through a relay. The sequence is:
-
-1. Code 10. The meter relay closes within 50 us of it, or before VIN rises where tm_fb is held through power-up, and stays closed until the reading. Read 500 us after code 10 is set, or 500 us after VIN reaches 1.62 V where tm_fb is held through power-up. The offset is V(atb) minus VREF.
-2. Code 01, and read VOUT 200 us later with tm_load off.
-3. tm_load on, and read VOUT again 1 ms later. The load current is the change in supply current. The lead-lag network leaves a tail of some 50 us in VOUT, so a reading 200 us after the load change overstates the load regulation several times over.
-4. Code 00 to leave the test mode.
-
-A reading taken before the feedback tap has closed returns the precharge level, which lies within a few mV of the true reading, so the wait in step 1 must never be shortened. The precharge serves only a meter that is on the bus before the tap closes. A relay closing 300 us into code 10 onto a cable left at 0 V lifts VOUT by 234 to 262 mV and leaves the reading 2 to 2.7 mV off 500 us later (bench `function` at the five corners on commit 10341f9), while one closing at 50 us moves VOUT by at most 0.38 mV (rows test_meter_vout and test_meter_read). Without the 1 mA load, the offset reads up to 34 mV high at ff_hot, where the pass leakage lifts VOUT, and up to 7 mV high at ff_cold (a copy of the bench `testseq` without its load, run once at each corner; see the design notes).
-
-The loop is judged with the capacitor straight on the pin and again behind 2 nH and 50 mOhm of bond and trace, with 0, 200 pF or 2 nF of capacitance on the die side (row package_phase_margin). Every unity-gain crossing up to 100 MHz is judged, and in every case the only one is the loop's own, between 9 and 270 kHz.
-
-The regulator is specified from 1 mA to 50 mA. At no load and 125 C the pass device's leakage lifts VOUT (1.962 V at ff_hot, from `signoff sim signoff/ldo.toml iq --corner ff_hot` on commit b64946d with the extracted core), and the no-load phase margin is low, so the load must never fall below 1 mA.
+The pins, the test modes with the tester's sequence, the operating conditions, the electrical characteristics over the corners and the main curves are in the [datasheet](doc/datasheet.md).
 
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a fresh clone of commit b64946d, which ran `signoff run` on `signoff/core.toml` and then on `signoff/ldo.toml`. The commit after it changes only documents and the reasons' text in `signoff/pending`. In every bench that holds the core (input pair, divider and Cff), the core is the drawn one, extracted by Magic with its wiring capacitance, and every other block is simulated from its schematic; the column netlist says which. The rows of the benches `bias` and `testblk` hold no core. The typical corner is tt (1.8 V, 27 C). The worst case is taken over tt, ss_cold, ss_hot, ff_cold and ff_hot, and over the 20 mismatch samples where the row has them. For such rows the tt column gives the worst tt sample. The verdict was SIGNOFF PASS for the core and SIGNOFF OPEN for the regulator.
 
+<!-- results table: written by doc/write_tables.py from the sign-off run; do not edit by hand -->
 | row | limit | tt | worst case | netlist | status |
 |---|---|---|---|---|---|
 | function_typ | at most 1.5 % | 0.0467 % | (tt only) | extracted core | met |
@@ -119,8 +88,9 @@ Every figure below comes from one run of `.ci/run` on a fresh clone of commit b6
 | test_sequence_read | at most 0.3 mV | 0.121 mV | 0.131 mV (ss_cold) | extracted core | met |
 | test_sequence_vout | at most 18 mV | 3.17 mV | 11.1 mV (ff_hot) | extracted core | met |
 | core_flatness (`signoff/core.toml`) | at most 8 % | 0.19 % | 6.50 % (ff_hot) | drawn core, extracted | met |
+<!-- end of results table -->
 
-The rows from ea_offset_sigma down are the project's own. The rows marked listed stand in `signoff/pending` with their reasons, together with the parts not built yet (the model, the logic and two of the four planted faults) and two misses at a process crossing (test_tap_ron and test_tap_delay at sf, 1.98 V and -40 C, recorded in the note Process crossings). Outside the table, the same run prints the no-load phase margin (stb.pm_noload_deg, -3.7 degrees at ff_cold), which is why 1 mA is the least load, and the least phase of the loop gain below its crossover (stb.phase_low_min_deg, 15.0 degrees at 341 Hz at ss_hot, at 1 mA), so a conditionally stable loop would show.
+The rows from ea_offset_sigma down are the project's own. The rows marked listed stand in `signoff/pending` with their reasons, together with the parts not built yet (the model, the logic and two of the four planted faults). Outside the table, the same run prints the no-load phase margin (stb.pm_noload_deg, -3.7 degrees at ff_cold), which is why 1 mA is the least load, and the least phase of the loop gain below its crossover (stb.phase_low_min_deg, 15.0 degrees at 341 Hz at ss_hot, at 1 mA), so a conditionally stable loop would show.
 
 ## Commands
 
