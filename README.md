@@ -94,14 +94,16 @@ The rows from ea_offset_sigma down are the project's own. The rows marked listed
 
 ## Commands
 
-The tools needed besides the kit under `$PDK_ROOT` are ngspice, Magic, the klayout Python module and `signoff`, the project's sign-off command. `signoff` runs every bench at the corners and mismatch samples that `signoff/ldo.limits.toml` sets and judges each figure against the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the list of rows not yet met and parts not yet built.
+The tools needed besides the kit under `$PDK_ROOT` are ngspice, Magic, the klayout Python module, Icarus Verilog, Yosys, OpenROAD with the stock OpenROAD-flow-scripts under `$FLOW_HOME`, and `signoff`, the project's sign-off command. `signoff` runs every bench at the corners and mismatch samples that `signoff/ldo.limits.toml` sets and judges each figure against the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the list of rows not yet met and parts not yet built.
 
 - `make layout` draws the core into `build/gds/ldo_core.gds` (Magic writes the device cells, `$PYTHON_EXE` or python3 with klayout places and wires them).
 - `make sim` runs every bench of the regulator once at the typical corner and prints its figures.
 - `make test` runs what CI runs: the layout, the unit tests, `signoff run` on `signoff/core.toml` and `signoff/ldo.toml` whole, and then prints `signoff/pending`.
 - `make crossings` runs the shorter benches once at eight process crossings outside CI (`sweeps/crossings.toml`), and the note Process crossings (`doc/crossings.md`) records the run.
+- `make montecarlo` runs the error model over 200 mismatch samples at tt outside CI and writes `build/montecarlo/errors.csv`; the datasheet records its run.
+- `make datasheet RUN=... CORE_RUN=... COMMIT=...` remakes the datasheet's curves and writes the two generated tables, this README's and the datasheet's, from a copy of a whole sign-off run's folders.
 
-They stop with a message when `PDK_ROOT`, `signoff`, ngspice or Magic is missing. The whole of `.ci/run` took 4.7 minutes on 8 cores in the run named above, 4.2 of them in the regulator's benches and 8 s in the core's DRC, LVS, extraction and row.
+They stop with a message when a tool or `PDK_ROOT` or `FLOW_HOME` is missing. @CITIME@
 
 ## Layout of the project
 
@@ -109,8 +111,12 @@ They stop with a message when `PDK_ROOT`, `signoff`, ngspice or Magic is missing
 |---|---|
 | spice/ | one hand-written subcircuit a block, and the two levels above them |
 | benches/ | ngspice decks, one a bench, and the stability benches' loop-gain scripts (`stb_margins.py`, `stbpkg_margins.py`) |
+| model/ | the Python model of the error and noise budget, its command bench with its block decks, and the Monte Carlo script |
+| rtl/ | the test-mode logic in SystemVerilog |
+| tb/ | its Icarus testbench and reset test, and the script that runs them (`run_rtl.py`) |
+| flow/ | the stock OpenROAD flow's configuration, constraints and timing script, and the script that runs it |
 | signoff/ | the locked limits, the regulator's and the drawn core's configurations, and the pending list |
 | layout/ | the core's drawing script, the Magic script for its device cells, and the script for its picture |
-| sweeps/ | the process crossings, run outside CI |
-| tests/ | unit tests of the project's own measurement code and of the core's centroids, and the planted faults |
-| doc/ | design review, design notes, the crossing run, the core's picture |
+| sweeps/ | the process crossings, the datasheet's curve benches and the Monte Carlo bench, run outside CI |
+| tests/ | unit tests of the project's own measurement code, the model, the logic table, the flow's figures and the core's centroids; the planted faults |
+| doc/ | datasheet with its curves, design review, design notes, the crossing run, the core's picture, and the scripts that write the curves and tables |
