@@ -401,13 +401,15 @@ def main(argv=None):
     options = parser.parse_args(argv)
     run = options.run.resolve()
     try:
+        # named before any picture is written, since the new pictures themselves dirty the checkout
+        plotted_on = commit_words(*checkout())
         if not options.plot_only:
             run_benches(run, options.j)
         record = read_provenance(run)
         for plot in (plot_loop, plot_step, plot_load, plot_psrr, plot_noise):
             plot(run, record, options.out)
         if not options.no_montecarlo:
-            plot_montecarlo(options.errors.resolve(), options.out, commit_words(*checkout()))
+            plot_montecarlo(options.errors.resolve(), options.out, plotted_on)
     except CurveError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
