@@ -20,8 +20,8 @@ First review of the plan
      - A 40/4 um lvt pair has sigma(dVT) of 1.22 mV; with the folding sinks and mirror unbudgeted and 1 um divider units, the untrimmed error came to 1.56 to 1.64 %, and a 20-sample run would probably hide it.
      - serious
      - Pair of at least 600 um2 per side, long low-gm/I folding sinks and mirror of at least 200 um2 each, res_high_po_1p41 divider units, 4-sigma budget in quadrature (0.97 %).
-     - Row total_error (20 samples, five corners); row ea_offset_sigma of the gain-stage bench ``ea``; the model's 4-sigma budget (not built yet).
-     - Met on the schematic: total_error 0.26 % at worst over five corners and 20 samples each; ea_offset_sigma 0.60 to 0.61 mV against the 0.70 mV budget. The model is not built yet (pending).
+     - Row total_error (20 samples, five corners); row ea_offset_sigma of the gain-stage bench ``ea``; the model's 4-sigma budget (``make montecarlo``).
+     - Met on the schematic: total_error 0.26 % at worst over five corners and 20 samples each; ea_offset_sigma 0.60 to 0.61 mV against the 0.70 mV budget. With the drawn core, total_error is 0.240 % at worst and ea_offset_sigma 0.518 mV (sign-off run on commit 3c5a490). The model's error over 200 mismatch samples at tt has a sigma of 0.103 % and a mean plus 4 sigma of 0.415 %, with none of them over 1.5 % (``make montecarlo``, commit b83e341).
    * - R2
      - 1 um res_high_po units extract as no device, so the drawn core can never match its schematic.
      - serious

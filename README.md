@@ -44,7 +44,7 @@ The pins, the test modes with the tester's sequence, the operating conditions, t
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a fresh clone of commit b64946d, which ran `signoff run` on `signoff/core.toml` and then on `signoff/ldo.toml`. The commit after it changes only documents and the reasons' text in `signoff/pending`. In every bench that holds the core (input pair, divider and Cff), the core is the drawn one, extracted by Magic with its wiring capacitance, and every other block is simulated from its schematic; the column netlist says which. The rows of the benches `bias` and `testblk` hold no core. The typical corner is tt (1.8 V, 27 C). The worst case is taken over tt, ss_cold, ss_hot, ff_cold and ff_hot, and over the 20 mismatch samples where the row has them. For such rows the tt column gives the worst tt sample. The verdict was SIGNOFF PASS for the core and SIGNOFF OPEN for the regulator.
+Every figure below comes from one run of `.ci/run` on a fresh clone of commit 3c5a490, which ran `signoff run` on `signoff/core.toml` and then on `signoff/ldo.toml`. The commits after it change only documents and the generated tables. In every bench that holds the core (input pair, divider and Cff), the core is the drawn one, extracted by Magic with its wiring capacitance, and every other block is simulated from its schematic; the column netlist says which. The rows of the benches `bias` and `testblk` hold no core. The model rows come from the model's command bench, the logic rows from Icarus simulations of the RTL and of the routed netlist. The typical corner is tt (1.8 V, 27 C). The worst case is taken over tt, ss_cold, ss_hot, ff_cold and ff_hot, and over the 20 mismatch samples where the row has them. For such rows the tt column gives the worst tt sample. The verdict was SIGNOFF PASS for the core and SIGNOFF PASS for the regulator, with all four planted faults caught (the core's pair finger moved to its row end, the precharge gate wired to vss, the mirror's degeneration unit started at vin, and fb_sel without its tm_out term).
 
 <!-- results table: written by doc/write_tables.py from the sign-off run; do not edit by hand -->
 | row | limit | tt | worst case | netlist | status |
@@ -56,41 +56,48 @@ Every figure below comes from one run of `.ci/run` on a fresh clone of commit b6
 | phase_margin | at least 50 deg | 70.2 deg | 63.7 deg (ff_hot) | extracted core | met |
 | undershoot | at most 40 mV | 25.6 mV | 28.1 mV (ss_hot) | extracted core | met |
 | testbus_fb | at most 0.3 mV | 0.122 mV | 0.130 mV (ss_cold) | extracted core | met |
-| testbus_out | at most 0.3 mV | 0.00184 mV | 0.00399 mV (ff_cold) | extracted core | met |
+| testbus_out | at most 0.3 mV | 0.00109 mV | 0.00173 mV (ss_cold) | extracted core | met |
 | iq | at most 80 uA | 23.6 uA | (tt only) | extracted core | met |
-| startup | at most 1000 us | 9.04 us | 31.5 us (ss_cold) | extracted core | met |
-| psrr (stretch) | at least 40 dB | 38.3 dB | 34.6 dB (ff_cold) | extracted core | missed, listed |
+| startup | at most 1000 us | 8.91 us | 31.5 us (ss_cold) | extracted core | met |
+| model_agreement | at most 0.2 % | 0.000380 % | 0.000596 % (ss_cold) | model | met |
+| rtl_bench | 0 | 0 | (tt only) | logic simulation | met |
+| rtl_reset | 0 | 0 | (tt only) | logic simulation | met |
+| flow_slack_slow | at least 0 ns | 1.08 ns | (tt only) | routed logic | met |
+| flow_slack_fast | at least 0 ns | 0.360 ns | (tt only) | routed logic | met |
+| flow_route | 0 | 0 | (tt only) | routed logic | met |
+| psrr (stretch) | at least 40 dB | 38.3 dB | 34.6 dB (ff_cold) | extracted core | missed |
 | noise (stretch) | at most 80 uVrms | 31.8 uVrms | 37.4 uVrms (ss_hot) | extracted core | met |
-| model_agreement | at most 0.2 % | | | | not built, listed |
-| rtl_bench, rtl_reset | 0 | | | | not built, listed |
-| flow_slack_slow, flow_slack_fast, flow_route | | | | | not built, listed |
-| ea_offset_sigma | at most 0.70 mV | 0.518 mV | (tt only) | extracted core | met |
+| ea_offset_sigma | at most 0.7 mV | 0.518 mV | (tt only) | extracted core | met |
 | ea_gain | at least 62 dB | 76.2 dB | 63.1 dB (ff_hot) | extracted core | met |
 | bias_ok_low_before_start | at most 0.2 V | 0.0268 V | 0.0476 V (ss_cold) | schematic, no core | met |
 | bias_ok_holds | at least 0.9 | 0.996 | 0.996 (ff_hot) | schematic, no core | met |
 | phase_margin_fb_tap | at least 50 deg | 60.6 deg | 54.4 deg (ff_hot) | extracted core | met |
 | package_phase_margin | at least 50 deg | 71.0 deg | 64.5 deg (ff_hot) | extracted core | met |
-| testbus_load | 15 to 25 mA | 19.7 mA | 16.1 mA and 23.8 mA (ss_hot, ff_cold) | extracted core | met |
+| testbus_load | 15 to 25 mA | 19.6 mA | 16.1 mA and 23.8 mA (ss_hot, ff_cold) | extracted core | met |
 | testbus_load_reg | within 20 mV/A | 2.73 mV/A | 3.59 mV/A (ff_hot) | extracted core | met |
-| test_tap_ron | at most 5000 Ohm | 1340 Ohm | 3085 Ohm (ss_cold) | schematic, no core | met |
-| test_tap_leak | at most 1 nA | 0.00107 nA | 0.183 nA (ff_hot) | schematic, no core | met |
+| test_tap_ron | at most 5000 Ohm | 725 Ohm | 1519 Ohm (ss_hot) | schematic, no core | met |
+| test_tap_leak | at most 1 nA | 0.000611 nA | 0.183 nA (ff_hot) | schematic, no core | met |
 | test_logic_table | 0 | 0 | 0 | schematic, no core | met |
 | test_logic_levels | 0 | 0 | 0 | schematic, no core | met |
 | test_precharge_level | within 10 mV | 1.61 mV | 3.23 mV (ss_cold) | schematic, no core | met |
-| test_tap_vout | at most 18 mV | 0.202 mV | 0.371 mV (ss_hot) | extracted core | met |
+| test_tap_vout | at most 18 mV | 0.202 mV | 0.376 mV (ss_hot) | extracted core | met |
 | test_read_fb | at most 0.3 mV | 0.121 mV | 0.129 mV (ss_cold) | extracted core | met |
-| test_read_out | at most 0.3 mV | 0.002 mV | 0.004 mV (ff_cold) | extracted core | met |
-| test_read_load_reg | within 20 mV/A | 2.49 mV/A | 3.50 mV/A (ff_hot) | extracted core | met |
+| test_read_out | at most 0.3 mV | 0.00100 mV | 0.00100 mV (tt) | extracted core | met |
+| test_read_load_reg | within 20 mV/A | 2.54 mV/A | 3.50 mV/A (ff_hot) | extracted core | met |
 | test_bus_leak | at most 0.3 nA | 0.00239 nA | 0.178 nA (ff_hot) | schematic, no core | met |
-| test_tap_delay | 100 to 300 us | 158 us | 115 us and 218 us (ff_cold, ss_hot) | schematic, no core | met |
-| test_meter_vout | at most 18 mV | 0.203 mV | 0.378 mV (ss_hot) | extracted core | met |
+| test_tap_delay | 100 to 300 us | 151 us | 115 us and 197 us (ff_cold, ss_hot) | schematic, no core | met |
+| test_meter_vout | at most 18 mV | 0.202 mV | 0.378 mV (ss_hot) | extracted core | met |
 | test_meter_read | at most 0.3 mV | 0.121 mV | 0.129 mV (ss_cold) | extracted core | met |
-| test_sequence_read | at most 0.3 mV | 0.121 mV | 0.131 mV (ss_cold) | extracted core | met |
-| test_sequence_vout | at most 18 mV | 3.17 mV | 11.1 mV (ff_hot) | extracted core | met |
-| core_flatness (`signoff/core.toml`) | at most 8 % | 0.19 % | 6.50 % (ff_hot) | drawn core, extracted | met |
+| test_sequence_read | at most 0.3 mV | 0.121 mV | 0.130 mV (ss_cold) | extracted core | met |
+| test_sequence_vout | at most 18 mV | 3.18 mV | 11.1 mV (ff_hot) | extracted core | met |
+| model_total_error | at most 1.5 % | 0.00711 % | 0.0168 % (ff_hot) | model | met |
+| model_agreement_samples | at most 0.2 % | 0.000454 % | (tt only) | model | met |
+| flow_routed_bench | 0 | 0 | (tt only) | routed logic | met |
+| flow_routed_reset | 0 | 0 | (tt only) | routed logic | met |
+| core_flatness (`signoff/core.toml`) | at most 8 % | 0.191 % | 6.50 % (ff_hot) | drawn core, extracted | met |
 <!-- end of results table -->
 
-The rows from ea_offset_sigma down are the project's own. The rows marked listed stand in `signoff/pending` with their reasons, together with the parts not built yet (the model, the logic and two of the four planted faults). Outside the table, the same run prints the no-load phase margin (stb.pm_noload_deg, -3.7 degrees at ff_cold), which is why 1 mA is the least load, and the least phase of the loop gain below its crossover (stb.phase_low_min_deg, 15.0 degrees at 341 Hz at ss_hot, at 1 mA), so a conditionally stable loop would show.
+The rows from ea_offset_sigma down are the project's own. The stretch row psrr is missed and gates nothing, and it stands in `signoff/pending` with its reason, together with the two no-load items. Outside the table, the same run prints the no-load phase margin (stb.pm_noload_deg, -3.7 degrees at ff_cold), which is why 1 mA is the least load, and the least phase of the loop gain below its crossover (stb.phase_low_min_deg, 15.0 degrees at 341 Hz at ss_hot, at 1 mA), so a conditionally stable loop would show.
 
 ## Commands
 
@@ -103,7 +110,7 @@ The tools needed besides the kit under `$PDK_ROOT` are ngspice, Magic, the klayo
 - `make montecarlo` runs the error model over 200 mismatch samples at tt outside CI and writes `build/montecarlo/errors.csv`; the datasheet records its run.
 - `make datasheet RUN=... CORE_RUN=... COMMIT=...` remakes the datasheet's curves and writes the two generated tables, this README's and the datasheet's, from a copy of a whole sign-off run's folders.
 
-They stop with a message when a tool or `PDK_ROOT` or `FLOW_HOME` is missing. @CITIME@
+They stop with a message when a tool or `PDK_ROOT` or `FLOW_HOME` is missing. The whole of `.ci/run` took 9.5 minutes on 8 cores in the run named above, of which 474 s went to the regulator's rows (the OpenROAD flow and the model bench among them), 63 s to its three planted faults and 19 s to the core's DRC, LVS, extraction, row and planted fault.
 
 ## Layout of the project
 

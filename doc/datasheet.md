@@ -29,7 +29,7 @@ The untrimmed accuracy comes from the coupled divider. The feedback divider's ei
 | VREF source impedance | | 10 | | kOhm |
 | test-bus capacitance | | | 100 | pF |
 
-The load must never fall below 1 mA. At no load and 125 C the pass device's leakage exceeds what the divider draws, and VOUT rises towards VIN: 1.962 V at ff_hot (`signoff sim signoff/ldo.toml iq --corner ff_hot`, commit b64946d, extracted core) and up to 1.610 V at the process crossings with 1.62 V (`make crossings`, commit 472993e). Cold, the loop still holds 1.200 V at no load, but with a phase margin of only -3.7 degrees at ff_cold (sign-off run on commit b64946d) and -1.8 to 6.1 degrees at the cold crossings (`make crossings`, commit 472993e). From 1 mA up every corner and crossing holds VOUT within its limit with at least 50 degrees of margin, as the table below shows.
+The load must never fall below 1 mA. At no load and 125 C the pass device's leakage exceeds what the divider draws, and VOUT rises towards VIN: 1.962 V at ff_hot (`signoff sim signoff/ldo.toml iq --corner ff_hot`, commit 3c5a490, extracted core) and up to 1.610 V at the process crossings with 1.62 V (`make crossings`, commit 472993e). Cold, the loop still holds 1.200 V at no load, but with a phase margin of only -3.7 degrees at ff_cold (sign-off run on commit 3c5a490) and -1.8 to 6.1 degrees at the cold crossings (`make crossings`, commit 472993e). From 1 mA up every corner and crossing holds VOUT within its limit with at least 50 degrees of margin, as the table below shows.
 
 The stability rows hold with the capacitor straight on the pin and again behind 2 nH and 50 mOhm of bond and trace, with 0, 200 pF or 2 nF of capacitance on the die side (row package_phase_margin). Every unity-gain crossing up to 100 MHz is judged, and in every case the only one is the loop's own, between 9 and 270 kHz.
 
@@ -44,7 +44,7 @@ The stability rows hold with the capacitor straight on the pin and again behind 
 
 Every output of the test logic is held at 0 while bias_ok is low. The feedback tap reaches the bus through 200 kOhm, so the bus capacitance stays out of the loop. Code 11 never joins vfb to vout. The internal load draws 15 to 25 mA from VOUT into vss_load.
 
-Closing the feedback tap onto a bus at 0 V would move VOUT by about 250 mV for some 2 ms (bench `function` at tt on an earlier build without the precharge, schematic). When code 10 is selected, the bus is therefore first driven to about 0.6 V, and the tap closes only @DELAY@ later (row test_tap_delay), when a delay in the test block has run out. Leaving code 10 resets the delay at once, so a glitch through code 10 closes nothing. Because the selection waits for bias_ok, a tester that holds tm_fb high through power-up is served in the same way, and VOUT has settled before the tap closes.
+Closing the feedback tap onto a bus at 0 V would move VOUT by about 250 mV for some 2 ms (bench `function` at tt on an earlier build without the precharge, schematic). When code 10 is selected, the bus is therefore first driven to about 0.6 V, and the tap closes only 115 to 197 us later over the five corners (row test_tap_delay, sign-off run on commit 3c5a490) and 113 to 259 us at the process crossings (`make crossings`, commit 472993e), when a delay in the test block has run out. Leaving code 10 resets the delay at once, so a glitch through code 10 closes nothing. Because the selection waits for bias_ok, a tester that holds tm_fb high through power-up is served in the same way, and VOUT has settled before the tap closes.
 
 The tester loads VOUT with 1 mA (1.2 kOhm) throughout, and its meter reaches ATB through a relay. The sequence is:
 
@@ -58,6 +58,58 @@ A reading taken before the feedback tap has closed returns the precharge level, 
 ## Electrical characteristics
 
 <!-- electrical table: written by doc/write_tables.py from the sign-off run; do not edit by hand -->
+Figures from `signoff run signoff/ldo.toml` on commit 3c5a490 (signoff 1.6c, verdict PASS) and `signoff run signoff/core.toml` (verdict PASS). Minimum and maximum are taken over tt, ss_cold, ss_hot, ff_cold, ff_hot and the mismatch samples, and typical is tt without mismatch.
+
+| parameter | min | typ | max | unit | limit | source | status |
+|---|---|---|---|---|---|---|---|
+| function_typ | 0.0467 | 0.0467 | 0.0467 | % | at most 1.5 | extracted core | met |
+| function | 0.0155 | 0.0467 | 0.111 | % | at most 1.5 | extracted core | met |
+| total_error | 0.00345 | 0.00742 | 0.240 | % | at most 1.5 | extracted core | met |
+| load_reg | 1.58 | 1.69 | 2.10 | mV/A | within 20 | extracted core | met |
+| phase_margin | 63.7 | 70.2 | 73.2 | deg | at least 50 | extracted core | met |
+| undershoot | 21.6 | 25.6 | 28.1 | mV | at most 40 | extracted core | met |
+| testbus_fb | 0.0611 | 0.121 | 0.130 | mV | at most 0.3 | extracted core | met |
+| testbus_out | 0.000820 | 0.00107 | 0.00173 | mV | at most 0.3 | extracted core | met |
+| iq | 23.6 | 23.6 | 23.6 | uA | at most 80 | extracted core | met |
+| startup | 0 | 8.91 | 31.5 | us | at most 1000 | extracted core | met |
+| model_agreement | 9.70e-05 | 0.000380 | 0.000596 | % | at most 0.2 | model | met |
+| rtl_bench | 0 | 0 | 0 |  | 0 | logic simulation | met |
+| rtl_reset | 0 | 0 | 0 |  | 0 | logic simulation | met |
+| flow_slack_slow | 1.08 | 1.08 | 1.08 | ns | at least 0 | routed logic | met |
+| flow_slack_fast | 0.360 | 0.360 | 0.360 | ns | at least 0 | routed logic | met |
+| flow_route | 0 | 0 | 0 |  | 0 | routed logic | met |
+| psrr (stretch) | 34.6 | 38.3 | 40.8 | dB | at least 40 | extracted core | missed |
+| noise (stretch) | 26.4 | 31.8 | 37.4 | uVrms | at most 80 | extracted core | met |
+| ea_offset_sigma | 0.518 | 0.518 | 0.518 | mV | at most 0.7 | extracted core | met |
+| ea_gain | 63.1 | 78.7\* | 79.5 | dB | at least 62 | extracted core | met |
+| bias_ok_low_before_start | 0.00944 | 0.0268 | 0.0476 | V | at most 0.2 | schematic | met |
+| bias_ok_holds | 0.996 | 0.996 | 0.999 |  | at least 0.9 | schematic | met |
+| phase_margin_fb_tap | 54.4 | 60.6 | 63.6 | deg | at least 50 | extracted core | met |
+| package_phase_margin | 64.5 | 71.0 | 74.1 | deg | at least 50 | extracted core | met |
+| testbus_load | 16.1 | 19.6 | 23.8 | mA | 15 to 25 | extracted core | met |
+| testbus_load_reg | 2.38 | 2.73 | 3.59 | mV/A | within 20 | extracted core | met |
+| test_tap_ron | 629 | 725 | 1519 | Ohm | at most 5000 | schematic | met |
+| test_tap_leak | 0.000420 | 0.000611 | 0.183 | nA | at most 1 | schematic | met |
+| test_logic_table | 0 | 0 | 0 |  | 0 | schematic | met |
+| test_logic_levels | 0 | 0 | 0 |  | 0 | schematic | met |
+| test_precharge_level | 1.08 | 1.61 | 3.23 | mV | within 10 | schematic | met |
+| test_tap_vout | 0.202 | 0.202 | 0.376 | mV | at most 18 | extracted core | met |
+| test_read_fb | 0.0615 | 0.121 | 0.129 | mV | at most 0.3 | extracted core | met |
+| test_read_out | 0 | 0.00100 | 0.00100 | mV | at most 0.3 | extracted core | met |
+| test_read_load_reg | 2.19 | 2.54 | 3.50 | mV/A | within 20 | extracted core | met |
+| test_bus_leak | 0.00204 | 0.00239 | 0.178 | nA | at most 0.3 | schematic | met |
+| test_tap_delay | 115 | 151 | 197 | us | 100 to 300 | schematic | met |
+| test_meter_vout | 0.202 | 0.202 | 0.378 | mV | at most 18 | extracted core | met |
+| test_meter_read | 0.0616 | 0.121 | 0.129 | mV | at most 0.3 | extracted core | met |
+| test_sequence_read | 0.0616 | 0.121 | 0.130 | mV | at most 0.3 | extracted core | met |
+| test_sequence_vout | 1.46 | 3.18 | 11.1 | mV | at most 18 | extracted core | met |
+| model_total_error | 0.00415 | 0.00711 | 0.0168 | % | at most 1.5 | model | met |
+| model_agreement_samples | 0.000310 | 0.000372\* | 0.000454 | % | at most 0.2 | model | met |
+| flow_routed_bench | 0 | 0 | 0 |  | 0 | routed logic | met |
+| flow_routed_reset | 0 | 0 | 0 |  | 0 | routed logic | met |
+| core_flatness | 0.191 | 0.191 | 6.50 | % | at most 8 | extracted core | met |
+
+\* median of the tt mismatch samples, where the run has no nominal tt point for the bench
 <!-- end of electrical table -->
 
 The table gives every row of the sign-off over the five corners (tt, ss_cold, ss_hot, ff_cold and ff_hot) and, where the row has them, the 20 mismatch samples at each. Typical is tt at the nominal sample. The source column says what was simulated: the extracted core is the drawn input pair, divider and Cff extracted by Magic with the other blocks from their schematics; schematic means that the bench holds no core; model means the Python model of the error and noise budget, fed by block simulations at the same corner and sample; the logic rows come from Icarus simulations of the RTL and of the routed netlist.
@@ -75,3 +127,37 @@ Every curve comes from `make datasheet`, which runs `sweeps/datasheet.toml` at t
 ![Supply rejection against frequency at 50 mA](curves/psrr.png)
 
 ![Output noise density at 1 and 50 mA](curves/noise.png)
+
+## Error budget
+
+VOUT is twice the voltage at vfb, scaled by the divider's ratio error. The pair's offset and the gain stage's finite gain move vfb away from VREF, the load drop follows from the pass device's transconductance and the loop gain between 1 and 50 mA, and the test block's leakage into vfb adds a small term through the upper leg. The model (`model/ldo_model.py`) writes these terms out, and its command bench takes each one from block simulations of the extracted core, the gain stage, the buffer and the pass device at the corner and sample it is given. It then runs the whole regulator's DC sweep at the same corner and sample and prints the difference. The table above gives that agreement at every corner (row model_agreement) and over the 20 mismatch samples at tt (row model_agreement_samples), together with the model's own total error (row model_total_error).
+
+The two random terms are the gain stage's offset and the divider's ratio. `make montecarlo` draws both from 200 mismatch samples of the block decks at tt, takes the rest of the budget from the nominal tt sample, and sets the model's error distribution beside the 20 transistor samples of the model bench. Its run on commit b83e341 took 4.4 minutes on 2 cores and exited with 0.
+
+| figure | model, 200 samples | transistors, 20 samples |
+|---|---|---|
+| offset sigma | 0.512 mV | |
+| ratio error sigma | 0.0576 % | |
+| mean error | 0.0022 % | -0.032 % |
+| sigma | 0.103 % | 0.114 % |
+| mean plus 4 sigma | 0.415 % | 0.486 % |
+| worst sample | 0.253 % | 0.229 % |
+| samples over 1.5 % | 0 | 0 |
+
+The 4-sigma error stands at 0.415 % against the specification's 1.5 %. The record covers tt alone. At the other four corners the model bench's nominal error is at most 0.017 % (ff_hot), and row ea_offset_sigma holds the offset's sigma over 20 samples at each corner.
+
+![The model's error distribution beside the transistor samples](curves/montecarlo.png)
+
+The noise budget adds the gain stage's input-referred noise density with both inputs held, and the thermal noise of the divider and of the reference's 10 kOhm source, shapes their sum by the closed loop and integrates it from 10 Hz to 100 kHz. At tt and 50 mA the model gives 31.79 uVrms, against 31.76 uVrms from the bench `noise` on the whole regulator (both from the sign-off run on commit 3c5a490).
+
+## Layout
+
+The input pair, the divider and Cff are drawn as one common-centroid array by `layout/ldo_core.py` and extracted by Magic for every row that holds the core. The pair's 32 fingers stand in two rows of ABBA inside their own n-well, with a dummy at each row end. The eight divider units lie in two groups above and below the pair, and Cff sits on the right. The drawn core measures 183 by 65.3 um (`make layout`) and passes DRC and LVS in its own sign-off configuration, `signoff/core.toml`.
+
+![The drawn core](ldo_core.png)
+
+## Limits of this datasheet
+
+- The supply rejection at 100 kHz is 34.6 dB at ff_cold against the specification's 40 dB stretch row, set by the pass device's output conductance at 50 mA.
+- Below 1 mA the output is not regulated at 125 C and the loop's phase margin is not held, as given under the operating conditions.
+- The gain stage, buffer, pass device, bias block, test block and logic are simulated from their schematics with estimated wire loads. Only the core is drawn.

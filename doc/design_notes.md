@@ -151,6 +151,12 @@ The feedback tap's delay was one RC section read by the and2 cell that closes th
 
 Fix: two equal sections in series. The first charges until an inverter trips at k of VIN, and the second, reset to VIN, discharges until an equal inverter trips. Their sum, tau ln(1/(k(1-k))), is flat in k near one half, so the threshold drops out. The delay now runs from 113 to 259 us over the eight crossings, a spread of 2.29 to 1 set by the resistor corners (`make crossings` on 472993e). A meter relay closed 50 us into code 10 now has at least 63 us of precharge before the tap closes.
 
+## The model's load drop from two load points
+
+The model first took the closed-loop output resistance at 1 and 50 mA alone and joined them by a power law. The gain stage's gain peaks inside the ea_out swing between those loads, so the model put the load regulation at 4.19 mV/A at ss_hot against about 2.0 mV/A from the transistors. The light-load error from the mid-range point had the same fault on a smaller scale, 15 uV off at ff_hot.
+
+Fix: the block deck reads the stage's gain, the buffer's gain and the pass device's transconductance at nine load points from 1 to 50 mA, and the swing from mid-range at five, and the model integrates over them. It now agrees with the whole regulator within 0.0006 % of 2 x VREF at every corner (row model_agreement, sign-off run on commit 3c5a490).
+
 ## Bench lessons
 
 - The supply in a deck must have a DC value as well as its ramp, because a supply written as a PWL alone is 0 V at the operating point.
@@ -158,3 +164,6 @@ Fix: two equal sections in series. The first charges until an inverter trips at 
 - A vector created inside a loop after an analysis lives in that analysis's plot and is gone after the next one, so loop vectors are created before the first analysis.
 - The stability script first treated every case alike. At no load and 125 C the pass leakage (about 110 uA at ff_hot) exceeds what the divider draws, the loop sits against its limit and its gain never reaches one, so the script failed the whole bench. The no-load case is now reported and not judged.
 - signoff runs every deck in the kit's compatibility mode (hsa), which a deck run by hand does not get without the kit's spinit. A bench failure is reproduced by hand with that spinit copied to `.spiceinit` in the run folder.
+- The 1 GOhm filter that holds the block deck's operating point loaded ea_out in the ac runs and read the stage's gain about 20 % low. It now hangs on a unity-gain controlled source in the bench.
+- ngspice draws each device's mismatch in netlist order, so a block deck sees the same draws as the whole regulator only when it instantiates the same blocks in the same order, with no kit device ahead of them.
+- OpenROAD's detailed router leaves its DRC report empty both when the routing is clean and when it stops early, so the flow script also reads the router's last count of violations from its log.
