@@ -27,8 +27,10 @@ vdrain drain 0 1.2
 
 * LOOP
 * vsense follows ea_out through a 1e9 s filter, so the loop sets the operating point
-* (ea_out = vsense - level) and is open for every ac run.
-rhold ea_out hold 1e9
+* (ea_out = vsense - level) and is open for every ac run. The filter hangs on a buffer,
+* because 1 GOhm on ea_out itself loads the stage beside the buffer in the 1 mHz runs.
+eprobe probe 0 ea_out 0 1
+rhold probe hold 1e9
 chold hold 0 1
 vlevel level 0 0.6
 esense sense_drive level hold 0 1

@@ -118,21 +118,26 @@ echo "tap_dev_mv = $&dev"
 * TESTER'S READINGS
 * offset 500 us into code 10, VOUT 245 us into code 01, and VOUT again 1 ms after the internal
 * load is switched on, with the load current from the change in supply current
+* The VOUT readings are measured as a difference and as a deviation from the target, because
+* a meas result keeps seven digits, about 1 uV at 1.2 V. Their sentinel, -1e30, is out of reach
+* of a true reading of either sign.
 let fbread = -1
 let vfbread = -1
 meas tran fbread find v(atb) at=1500u
 meas tran vfbread find v(xdut.xreg.vfb) at=1500u
-let outread = -1
-let voutread = -1
+let outdiff = v(atb) - v(vout)
+let busdev = v(atb) - target
+let outerr = -1e30
+let devoff = -1e30
 let supplyoff = 1
-meas tran outread find v(atb) at=1795u
-meas tran voutread find v(vout) at=1795u
+meas tran outerr find outdiff at=1795u
+meas tran devoff find busdev at=1795u
 meas tran supplyoff find i(vvin) at=1795u
-let loadread = -1
+let devon = -1e30
 let supplyon = 1
-meas tran loadread find v(atb) at=2800u
+meas tran devon find busdev at=2800u
 meas tran supplyon find i(vvin) at=2800u
-if fbread < 0 or vfbread < 0 or outread < 0 or voutread < 0 or loadread < 0
+if fbread < 0 or vfbread < 0 or outerr < -1e29 or devoff < -1e29 or devon < -1e29
   echo "function: no bus reading"
   quit 1
 end
@@ -142,14 +147,14 @@ if supplyoff > 0 or supplyon > 0
 end
 let err = 1e3 * abs(fbread - vfbread)
 echo "fb_read_mv = $&err"
-let err = 1e3 * abs(outread - voutread)
+let err = 1e3 * abs(outerr)
 echo "out_read_mv = $&err"
 let loadstep = supplyoff - supplyon
 if loadstep < 5m
   echo "function: the internal load drew no current"
   quit 1
 end
-let reg = 1e3 * (outread - loadread) / loadstep
+let reg = 1e3 * (devoff - devon) / loadstep
 let loadstep = 1e3 * loadstep
 echo "load_read_ma = $&loadstep"
 echo "load_reg_read_mv_per_a = $&reg"

@@ -14,8 +14,10 @@ vatb atb 0 0.6
 vfbtap fb_tap 0 0
 vouttap out_tap 0 0
 vpretap pre_tap 0 0
-* tm_fb for the delay run: a 200 ns glitch at 1 us, then held from 10 to 400 us in the transient
-vdelayfb delay_fb 0 dc 0 pwl(0 0 1u 0 1.01u {vdd} 1.21u {vdd} 1.22u 0 10u 0 10.01u {vdd} 400u {vdd} 400.01u 0)
+* tm_fb for the delay run: a 200 ns glitch at 1 us, then code 10 held from 400 to 800 us
+* The hold starts well after the glitch, because a glitch could only close the tap through the
+* delay itself, some 100 to 300 us later.
+vdelayfb delay_fb 0 dc 0 pwl(0 0 1u 0 1.01u {vdd} 1.21u {vdd} 1.22u 0 400u 0 400.01u {vdd} 800u {vdd} 800.01u 0)
 vloadon load_on 0 0
 vtmfb tm_fb 0 0
 vtmout tm_out 0 0
@@ -189,37 +191,41 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
 end
 
 * FEEDBACK TAP DELAY
-tran 10n 420u
+tran 10n 820u
 let half = $high / 2
 let glitch = -1
-meas tran glitch max v(fb_done) from=1u to=9u
+meas tran glitch max v(fb_done) from=1u to=399u
 if glitch < 0
   echo "testblk: no fb_done reading over the glitch"
   quit 1
 end
 let glitch = glitch / $high
 set delay_glitch = "$&glitch"
-let tdone = -1
-meas tran tdone when v(delay_tap)=$&half rise=1 from=10u
-let tundone = -1
-meas tran tundone when v(delay_tap)=$&half fall=1 from=400u
-if tdone < 10u
-  echo "testblk: the feedback tap never closed with code 10 selected"
-  quit 1
-end
-if tundone < 400u
-  echo "testblk: the feedback tap never opened after code 10"
-  quit 1
-end
 let early = -1
-meas tran early max v(delay_tap) from=1u to=9u
+meas tran early max v(delay_tap) from=1u to=399u
+if early < 0
+  echo "testblk: no tap reading after the glitch"
+  quit 1
+end
 if early > half
   echo "testblk: the feedback tap closed on the 200 ns glitch"
   quit 1
 end
-let tdone = (tdone - 10u) * 1e6
+let tdone = -1
+meas tran tdone when v(delay_tap)=$&half rise=1 from=400u
+let tundone = -1
+meas tran tundone when v(delay_tap)=$&half fall=1 from=800u
+if tdone < 400u
+  echo "testblk: the feedback tap never closed with code 10 selected"
+  quit 1
+end
+if tundone < 800u
+  echo "testblk: the feedback tap never opened after code 10"
+  quit 1
+end
+let tdone = (tdone - 400u) * 1e6
 set tap_delay = "$&tdone"
-let tundone = (tundone - 400u) * 1e6
+let tundone = (tundone - 800u) * 1e6
 set tap_release = "$&tundone"
 
 echo "ron_fb_ohm = $ron_fb"
