@@ -157,6 +157,55 @@ The model first took the closed-loop output resistance at 1 and 50 mA alone and 
 
 Fix: the block deck reads the stage's gain, the buffer's gain and the pass device's transconductance at nine load points from 1 to 50 mA, and the swing from mid-range at five, and the model integrates over them. It now agrees with the whole regulator within 0.0006 % of 2 x VREF at every corner (row model_agreement, sign-off run on commit 3c5a490).
 
+## The start-up figure measured nothing
+
+The bench `startup` flagged VOUT outside its band with `let outside = abs(v(vout) - target) > band`. Inside an ngspice `let`, `>` redirects the output to a file, so the vector held the deviation itself and each run folder gained a file named `band`. The figure was the latest product of time and deviation less 100 us, which is not a time, and the row startup was met on it.
+
+Cause: a comparison written with `>` inside a `let`. Only `if` and `while` conditions compare with the symbols.
+
+Fix: the bench takes the last crossing of VOUT into the 1.5 % band (`meas ... when ... cross=last` on the deviation less the band) and requires VOUT inside the band at the end of the run. Each result is preset to a sentinel, and the deck quits if it is still there, because a failed `meas` keeps an earlier value. The same lines run again after a 2 ms VIN ramp, and the bench prints the peak of VOUT over each run and the larger of the two as peak_v (row startup_peak).
+
+The measurement is checked by a unit test that takes its lines out of the deck between their section comments and runs them in plain ngspice on PWL waveforms kept with the tests:
+
+| case | answer | printed |
+|---|---|---|
+| 100 us ramp, VOUT enters the band from below at 152 us, peak 1.215 V | settle_us 52, peak_fast_v 1.215 | 52, 1.215 |
+| 2 ms ramp, VOUT peaks at 1.224 V and falls back into the band at 2.1 ms | settle_slow_us 100, peak_v 1.224 | 100, 1.224 |
+| 100 us ramp, VOUT peaks at 1.23 V and falls back at 190 us; 2 ms ramp inside the band at 1.53 ms | settle_us 90, settle_slow_us 0, peak_v 1.23 | 90, 0, 1.23 |
+| VOUT never reaches the band, or leaves it before the end | deck fails | quits with status 1 |
+
+The old lines printed -67.3 us on the first waveform, which the deck then clipped to 0.
+
+On the circuit of this commit the bench gives the figures below (`signoff sim signoff/ldo.toml startup --corner tt,ss_cold,ff_hot` on commit 23db10c). At ff_hot VOUT is in the band 3.4 us before VIN reaches 1.98 V, so the settling time is 0.
+
+| corner | settle_us | settle_slow_us | peak_fast_v | peak_slow_v |
+|---|---|---|---|---|
+| tt | 13.2 | 0 | 1.2032 | 1.2222 |
+| ss_cold | 42.4 | 0 | 1.2003 | 1.2241 |
+| ff_hot | 0 | 0 | 1.2159 | 1.2172 |
+
+The 2 ms ramp misses row startup_peak at tt and ss_cold. VOUT peaks while VIN passes 1.27 V (tt) to 1.35 V (ss_cold), and the row stands in the pending list.
+
+## Three measurements read a little off
+
+- The bench `ea` hung its 1 GOhm hold resistor on ea_out itself, so the 1 mHz ac runs loaded the stage with 1 GOhm beside the buffer and read its gain low. The filter now hangs on a unity-gain controlled source, as in the model's block deck. A scratch deck with the bench's hold loop around a known stage (0.1 mS into 1 GOhm, 100 dB) read 93.98 dB with the resistor on the output and 100.00 dB with the buffer. At tt the least ea_gain over the 20 samples is now 77.47 dB, against 76.2 dB in the sign-off run on commit 3c5a490.
+- The bench `function` took out_read_mv and load_reg_read_mv_per_a as differences of absolute `meas` results, which ngspice keeps to seven digits, about 1 uV at 1.2 V, so out_read_mv read exactly 0.001 mV. It now measures the bus minus VOUT as one vector, and the bus's deviation from 2 x vref before and after the load step, with sentinels of -1e30 that a reading of either sign cannot meet. A scratch deck of PWL sources, with the bus 0.9 uV above VOUT and then 52.1 uV lower after a 20 mA step, printed 0.0009 mV and 2.605 mV/A, where the old lines printed 0.001 mV and 2.6 mV/A. At tt the bench now reads 0.00085 mV and 2.53 mV/A.
+- The bench `testblk` looked for a glitch closing the feedback tap only from 1 to 9 us, while a closing through the delay would come 100 to 300 us later. The glitch is now watched up to 399 us, and code 10 is held from 400 to 800 us for the delay. A scratch deck of PWL sources, with the tap closing 150 us into code 10 and opening 0.5 us after it, printed tap_delay_us 150, tap_release_us 0.5 and delay_glitch_frac 0.2, and a tap pulse 149 us after the glitch made the deck quit. At tt the bench reads 151.1 us, 0.0071 us and 0.00081.
+
+These figures come from `signoff sim signoff/ldo.toml BENCH --corner tt` for the three benches on commit f230055. The scratch decks were not kept.
+
+## The line bench
+
+The bench `line` steps VIN between the row's 1.62 and 1.98 V, so the corner's supply is not used. At both load ends the line transient is slightly larger with esr_lo than with esr_hi (7.35 against 7.06 mV at ff_hot and 50 mA), so both ends are run. The dropout is taken on a downward DC sweep at iload_hi, where VOUT has fallen 1.5 % below its level at 1.98 V.
+
+| corner | line_reg_mv_per_v | line_tran_mv | dropout_v | dropout_mv |
+|---|---|---|---|---|
+| tt | 0.229 | 6.10 | 1.351 | 169 |
+| ss_cold | 0.273 | 4.66 | 1.362 | 180 |
+| ff_hot | 0.229 | 7.35 | 1.368 | 186 |
+
+The figures come from `signoff sim signoff/ldo.toml line --corner tt,ss_cold,ff_hot` on commit 23db10c. The bench's measurement lines are checked in the same way as the start-up bench's, on known line steps, slopes and dropout points.
+
 ## Bench lessons
 
 - The supply in a deck must have a DC value as well as its ramp, because a supply written as a PWL alone is 0 V at the operating point.
@@ -167,3 +216,5 @@ Fix: the block deck reads the stage's gain, the buffer's gain and the pass devic
 - The 1 GOhm filter that holds the block deck's operating point loaded ea_out in the ac runs and read the stage's gain about 20 % low. It now hangs on a unity-gain controlled source in the bench.
 - ngspice draws each device's mismatch in netlist order, so a block deck sees the same draws as the whole regulator only when it instantiates the same blocks in the same order, with no kit device ahead of them.
 - OpenROAD's detailed router leaves its DRC report empty both when the routing is clean and when it stops early, so the flow script also reads the router's last count of violations from its log.
+- Inside a `let`, `>` and `<` redirect the output to a file. Comparisons there are written with `gt`, `lt`, `ge` and `le`.
+- A `meas` result keeps seven significant digits, so a small difference of two large readings is measured on a vector of the difference.
