@@ -1,5 +1,3 @@
-"""Lines of a bench's control section, run by plain ngspice on known waveforms."""
-
 import re
 import subprocess
 from pathlib import Path
