@@ -28,8 +28,10 @@ cout vcap 0 {cout}
 iload vout 0 {iload_lo}
 
 * CASE VALUES FROM THE CORNER
-* loads iload_lo, 0.1 iload_hi, 0.4 iload_hi, iload_hi; ESR esr_lo, esr_hi / 4, esr_hi
-* case 0 has no load; cases 13 and 14 have the feedback tap on into 100 pF, at iload_lo and iload_hi
+* loads 0, a tenth of iload_lo, iload_lo, 0.1 iload_hi, 0.4 iload_hi, iload_hi; ESR esr_lo, esr_hi / 4, esr_hi
+* cases 0 to 5 are the light loads below iload_lo; cases 18 and 19 have the feedback tap on into
+* 100 pF, at iload_lo and iload_hi
+.csparam load0={0.1*iload_lo}
 .csparam load1={iload_lo}
 .csparam load2={0.1*iload_hi}
 .csparam load3={0.4*iload_hi}
@@ -45,49 +47,53 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-let caseload = vector(15)
-let caseesr = vector(15)
-let casetap = vector(15)*0
-let loads = vector(4)
+let caseload = vector(20)
+let caseesr = vector(20)
+let casetap = vector(20)*0
+let caselight = vector(20)*0
+let loads = vector(6)
 let esrs = vector(3)
-let loads[0] = load1
-let loads[1] = load2
-let loads[2] = load3
-let loads[3] = load4
+let loads[0] = 0
+let loads[1] = load0
+let loads[2] = load1
+let loads[3] = load2
+let loads[4] = load3
+let loads[5] = load4
 let esrs[0] = esr1
 let esrs[1] = esr2
 let esrs[2] = esr3
-let caseload[0] = 0
-let caseesr[0] = esr1
-let k = 1
+let k = 0
 let li = 0
-while li < 4
+while li < 6
   let ei = 0
   while ei < 3
     let caseload[k] = loads[li]
     let caseesr[k] = esrs[ei]
+    if li < 2
+      let caselight[k] = 1
+    end
     let k = k + 1
     let ei = ei + 1
   end
   let li = li + 1
 end
-let caseload[13] = load1
-let caseesr[13] = esr1
-let casetap[13] = 1
-let caseload[14] = load4
-let caseesr[14] = esr1
-let casetap[14] = 1
+let caseload[18] = load1
+let caseesr[18] = esr1
+let casetap[18] = 1
+let caseload[19] = load4
+let caseesr[19] = esr1
+let casetap[19] = 1
 let ncase = 0
 let iset = 0
 let rset = 0
+let lset = 0
 
-* case 0 is the no-load case, printed only
-let ncase = 0
 let tset = 0
-while ncase < 15
+while ncase < 20
   let iset = caseload[ncase]
   let rset = caseesr[ncase]
   let tset = casetap[ncase]
+  let lset = caselight[ncase]
   alter iload dc = iset
   alter resr = rset
   if tset > 0
@@ -128,7 +134,8 @@ while ncase < 15
   let load = tir*0 + iset
   let esr = tir*0 + rset
   let tap = tir*0 + tset
-  wrdata stb_ti{$&ncase}.dat tir tii load esr tap
+  let light = tir*0 + lset
+  wrdata stb_ti{$&ncase}.dat tir tii load esr tap light
   let ncase = ncase + 1
 end
 .endc

@@ -8,8 +8,8 @@ import sys
 
 import numpy as np
 
-# case 0 at no load, twelve over load and ESR, two with the feedback tap on
-CASES = 15
+# six light cases below iload_lo, twelve over load and ESR, two with the feedback tap on
+CASES = 20
 
 
 def read_table(path):
@@ -125,7 +125,8 @@ def read_case(folder, stem, index):
 
 def load_case(folder, index):
     freq, gain, ti = read_case(folder, "stb", index)
-    return freq, gain, float(ti["load"][0]), float(ti["esr"][0]), float(ti["tap"][0])
+    return (freq, gain, float(ti["load"][0]), float(ti["esr"][0]), float(ti["tap"][0]),
+            float(ti["light"][0]))
 
 
 def case_text(result):
@@ -139,28 +140,33 @@ def least_below_crossover(results):
     return {"phase_low_min_deg": least["phase_low_deg"], "phase_low_min_hz": least["phase_low_hz"]}
 
 
-def summarise(cases, tap_cases=()):
-    """Figures over (load, esr, result) cases; the no-load case is printed apart,
-    and the cases with the feedback tap on give a margin of their own."""
-    loaded = [case for case in cases if case[0] > 0]
-    unloaded = [case for case in cases if case[0] == 0]
-    if not loaded:
+def summarise(cases, tap_cases=(), light_cases=()):
+    """Figures over (load, esr, result) cases from iload_lo up; the cases with the
+    feedback tap on and the light cases below iload_lo give margins of their own."""
+    if not cases:
         raise ValueError("no loaded case")
-    worst = min(loaded, key=lambda case: case[2]["pm_deg"])
-    crossings = [f for case in loaded for f in case[2]["crossovers"]]
-    gms = [case[2]["gm_db"] for case in loaded if case[2]["gm_db"] is not None]
+    worst = min(cases, key=lambda case: case[2]["pm_deg"])
+    crossings = [f for case in cases for f in case[2]["crossovers"]]
+    gms = [case[2]["gm_db"] for case in cases if case[2]["gm_db"] is not None]
     figures = {
         "pm_deg": worst[2]["pm_deg"],
         "pm_worst_load_ma": worst[0] * 1e3,
         "pm_worst_esr_mohm": worst[1] * 1e3,
         "fc_min_khz": min(crossings) / 1e3,
         "fc_max_khz": max(crossings) / 1e3,
-        "dc_gain_db": min(case[2]["low_db"] for case in loaded),
+        "dc_gain_db": min(case[2]["low_db"] for case in cases),
     }
     if gms:
         figures["gm_db"] = min(gms)
-    for case in unloaded:
-        figures["pm_noload_deg"] = case[2]["pm_deg"]
+    if light_cases:
+        lightest = min(light_cases, key=lambda case: case[2]["pm_deg"])
+        figures["pm_light_deg"] = lightest[2]["pm_deg"]
+        figures["pm_light_worst_load_ma"] = lightest[0] * 1e3
+        figures["pm_light_worst_esr_mohm"] = lightest[1] * 1e3
+        figures["fc_light_min_khz"] = min(f for case in light_cases for f in case[2]["crossovers"]) / 1e3
+        unloaded = [case[2]["pm_deg"] for case in light_cases if case[0] == 0]
+        if unloaded:
+            figures["pm_noload_deg"] = min(unloaded)
     if tap_cases:
         figures["pm_fbtap_deg"] = min(case[2]["pm_deg"] for case in tap_cases)
     return figures
@@ -173,35 +179,31 @@ def main():
     if indices != list(range(CASES)):
         print(f"stb: expected {CASES} cases, found {indices}", file=sys.stderr)
         return 1
-    cases, tap_cases = [], []
+    cases, tap_cases, light_cases = [], [], []
     for index in indices:
-        freq, gain, load, esr, tap = load_case(folder, index)
-        if tap not in (0.0, 1.0):
-            raise ValueError(f"case {index}: tap column is {tap}, not 0 or 1")
+        freq, gain, load, esr, tap, light = load_case(folder, index)
+        for name, flag in (("tap", tap), ("light", light)):
+            if flag not in (0.0, 1.0):
+                raise ValueError(f"case {index}: {name} column is {flag}, not 0 or 1")
+        result = margins(freq, gain)
         if tap == 1.0:
-            if load == 0:
-                raise ValueError(f"case {index}: a feedback-tap case needs a load")
-            result = margins(freq, gain)
+            if light == 1.0:
+                raise ValueError(f"case {index}: a feedback-tap case is not a light case")
             tap_cases.append((load, esr, result))
-            print(f"case {index}: feedback tap on, load {load * 1e3:.3g} mA, esr {esr * 1e3:.3g} mOhm, "
-                  f"{case_text(result)}")
-            continue
-        if load == 0:
-            # at no load and 125 C the pass leakage can exceed the divider current, so the
-            # loop sits against its limit and has no crossover; that case is reported, not judged
-            try:
-                result = margins(freq, gain)
-            except ValueError as error:
-                print(f"case {index}: no load, no margin: {error}")
-                continue
+            label = "feedback tap on, "
+        elif light == 1.0:
+            light_cases.append((load, esr, result))
+            label = "light, "
         else:
-            result = margins(freq, gain)
-        cases.append((load, esr, result))
-        print(f"case {index}: load {load * 1e3:.3g} mA, esr {esr * 1e3:.3g} mOhm, {case_text(result)}")
+            cases.append((load, esr, result))
+            label = ""
+        print(f"case {index}: {label}load {load * 1e3:.3g} mA, esr {esr * 1e3:.3g} mOhm, {case_text(result)}")
     if not tap_cases:
         raise ValueError("no case with the feedback tap on")
-    figures = summarise(cases, tap_cases)
-    figures.update(least_below_crossover([case[2] for case in cases if case[0] > 0]))
+    if not light_cases:
+        raise ValueError("no light case")
+    figures = summarise(cases, tap_cases, light_cases)
+    figures.update(least_below_crossover([case[2] for case in cases]))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -1,4 +1,4 @@
-.subckt ldo_ea vin vss ibn tail dref dfb ea_out
+.subckt ldo_ea vin vss ibn hold track tail dref dfb ea_out
 
 * BIAS INPUT
 * lvt diode for the 2 uA from the bias block, so ibn stays near 0.85 V at ss_cold
@@ -8,6 +8,10 @@ xtail tail ibn vin vin sky130_fd_pr__pfet_01v8_lvt w=60 l=4 ad=17.4 as=17.4 pd=1
 * 1 uA into each bias branch
 xbias_nsink nbias ibn vin vin sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xbias_ncascode ncascode ibn vin vin sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* HOLD
+* ea_out is held at vss while bias_ok is low, so the pass stays off until the supply can carry the gain stage
+xhold_pull ea_out hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * SINK BIAS
 * replica of a folding sink at 1/4.5 of its width
@@ -69,12 +73,31 @@ xrz5 rz4 rz5 vss sky130_fd_pr__res_high_po_0p35 l=100
 xrz6 rz5 cz vss sky130_fd_pr__res_high_po_0p35 l=100
 * Cz is eight 9.8 pF units (79 pF): with Rz the lag zero sits at 3.3 kHz, a third of
 * the 10 kHz crossover at 1 mA, where four units left 50 deg at ff_hot
-xcz1 cz vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-xcz2 cz vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-xcz3 cz vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-xcz4 cz vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-xcz5 cz vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-xcz6 cz vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-xcz7 cz vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-xcz8 cz vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xcz1 cz czb sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xcz2 cz czb sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xcz3 cz czb sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xcz4 cz czb sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xcz5 cz czb sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xcz6 cz czb sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xcz7 cz czb sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xcz8 cz czb sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+
+* TRACKING ZERO
+* Cz returns to vss through an nfet whose gate follows the pass current, so the lag zero falls with
+* the output pole at light load. The track current is a 1/2400 copy of the pass (0.4 uA at 1 mA, 2 nA
+* at no load): from 1 mA up the device adds under a tenth to Rz, and at no load some 5 MOhm.
+* A fixed 606 kOhm left 22 deg at no load, and a fixed 3 MOhm left 29 to 37 deg from 1 mA up.
+xtrack_diode track track vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xzero czb track vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 10 MOhm bounds Rz while the pass is off; 6 MOhm left 71 deg at ff_hot and no load, 10 MOhm 77 deg
+xzero_floor1 czb zero_floor1 vss sky130_fd_pr__res_high_po_0p35 l=1000
+xzero_floor2 zero_floor1 zero_floor2 vss sky130_fd_pr__res_high_po_0p35 l=1000
+xzero_floor3 zero_floor2 zero_floor3 vss sky130_fd_pr__res_high_po_0p35 l=1000
+xzero_floor4 zero_floor3 zero_floor4 vss sky130_fd_pr__res_high_po_0p35 l=1000
+xzero_floor5 zero_floor4 zero_floor5 vss sky130_fd_pr__res_high_po_0p35 l=1000
+xzero_floor6 zero_floor5 zero_floor6 vss sky130_fd_pr__res_high_po_0p35 l=1000
+xzero_floor7 zero_floor6 zero_floor7 vss sky130_fd_pr__res_high_po_0p35 l=1000
+xzero_floor8 zero_floor7 zero_floor8 vss sky130_fd_pr__res_high_po_0p35 l=1000
+xzero_floor9 zero_floor8 zero_floor9 vss sky130_fd_pr__res_high_po_0p35 l=1000
+xzero_floor10 zero_floor9 vss vss sky130_fd_pr__res_high_po_0p35 l=1000
 .ends ldo_ea
