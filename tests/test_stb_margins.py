@@ -68,16 +68,22 @@ def test_gain_margin_of_three_poles():
 def test_summary_takes_the_least_margin_in_either_order():
     good = {"crossovers": [2e5], "pm_deg": 70.0, "gm_db": 20.0, "low_db": 60.0}
     bad = {"crossovers": [1e4], "pm_deg": 52.0, "gm_db": 15.0, "low_db": 66.0}
-    noload = {"crossovers": [1e3], "pm_deg": 30.0, "gm_db": None, "low_db": 80.0}
+    noload = {"crossovers": [1e3], "pm_deg": 55.0, "gm_db": None, "low_db": 80.0}
+    light = {"crossovers": [3e3], "pm_deg": 51.0, "gm_db": None, "low_db": 80.0}
     for cases in ([(1e-3, 0.01, good), (5e-2, 0.2, bad)], [(5e-2, 0.2, bad), (1e-3, 0.01, good)]):
-        figures = stb_margins.summarise(cases + [(0.0, 0.01, noload)])
-        assert figures["pm_deg"] == 52.0
-        assert figures["pm_worst_load_ma"] == pytest.approx(50)
-        assert figures["gm_db"] == 15.0
-        assert figures["fc_min_khz"] == pytest.approx(10)
-        assert figures["fc_max_khz"] == pytest.approx(200)
-        assert figures["dc_gain_db"] == 60.0
-        assert figures["pm_noload_deg"] == 30.0
+        for lights in ([(0.0, 0.01, noload), (1e-4, 0.2, light)], [(1e-4, 0.2, light), (0.0, 0.01, noload)]):
+            figures = stb_margins.summarise(cases, light_cases=lights)
+            assert figures["pm_deg"] == 52.0
+            assert figures["pm_worst_load_ma"] == pytest.approx(50)
+            assert figures["gm_db"] == 15.0
+            assert figures["fc_min_khz"] == pytest.approx(10)
+            assert figures["fc_max_khz"] == pytest.approx(200)
+            assert figures["dc_gain_db"] == 60.0
+            assert figures["pm_light_deg"] == 51.0
+            assert figures["pm_light_worst_load_ma"] == pytest.approx(0.1)
+            assert figures["pm_light_worst_esr_mohm"] == pytest.approx(200)
+            assert figures["fc_light_min_khz"] == pytest.approx(1)
+            assert figures["pm_noload_deg"] == 55.0
 
 
 def test_loop_below_one_fails():
@@ -110,7 +116,7 @@ def test_garbled_table_fails(tmp_path):
 
 def test_mismatched_frequencies_fail(tmp_path):
     write(tmp_path / "stb_tv0.dat", " frequency tvr tvi\n 1 2 3\n 2 2 3\n")
-    write(tmp_path / "stb_ti0.dat", " frequency tir tii load esr tap\n 1 2 3 1e-3 0.01 0\n 3 2 3 1e-3 0.01 0\n")
+    write(tmp_path / "stb_ti0.dat", " frequency tir tii load esr tap light\n 1 2 3 1e-3 0.01 0 0\n 3 2 3 1e-3 0.01 0 0\n")
     with pytest.raises(ValueError):
         stb_margins.load_case(str(tmp_path), 0)
 
@@ -135,27 +141,58 @@ def write_injections(folder, stem, index, freq, gain, columns):
             handle.write(f" {f:.10e} {x.real:.10e} {x.imag:.10e} {values}\n")
 
 
-def write_case(folder, index, gain, load, esr, tap=0):
-    write_injections(folder, "stb", index, FREQ, gain, {"load": load, "esr": esr, "tap": tap})
+def write_case(folder, index, gain, load, esr, tap=0, light=0):
+    write_injections(folder, "stb", index, FREQ, gain, {"load": load, "esr": esr, "tap": tap, "light": light})
 
 
-def test_main_reports_an_open_no_load_loop_and_judges_the_rest(tmp_path, monkeypatch, capsys):
-    write_case(tmp_path, 0, two_pole(0.5, 100, 1e12), 0.0, 0.01)
-    for index in range(1, 13):
-        second = 3e4 if index == 7 else 1e6
-        write_case(tmp_path, index, two_pole(1000, 100, second), 1e-3 * index, 0.01)
+# cases 0 to 5 light, 6 to 17 from iload_lo up, 18 and 19 with the feedback tap on
+LIGHT = range(6)
+LOADED = range(6, 18)
+
+
+def write_light_cases(folder, gain=None):
+    for index in LIGHT:
+        load = 0.0 if index < 3 else 1e-4
+        write_case(folder, index, two_pole(1000, 100, 1e7) if gain is None else gain, load, 0.01, light=1)
+
+
+def test_main_judges_the_light_cases_apart(tmp_path, monkeypatch, capsys):
+    for order in ((1, 4), (4, 1)):
+        write_light_cases(tmp_path)
+        write_case(tmp_path, order[0], two_pole(1000, 100, 3e4), 0.0 if order[0] < 3 else 1e-4, 0.01, light=1)
+        write_case(tmp_path, order[1], two_pole(1000, 100, 1e5), 0.0 if order[1] < 3 else 1e-4, 0.01, light=1)
+        for index in LOADED:
+            write_case(tmp_path, index, two_pole(1000, 100, 1e6), 1e-3 * index, 0.01)
+        write_tap_cases(tmp_path)
+        monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+        assert stb_margins.main() == 0
+        figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+        # 1000 x 100 Hz against a 30 kHz pole: crossover at 50.8 kHz, margin 30.66 degrees
+        assert float(figures["pm_light_deg"]) == pytest.approx(30.66, abs=0.3)
+        assert float(figures["pm_light_worst_load_ma"]) == pytest.approx(0.0 if order[0] < 3 else 0.1)
+        # the light cases do not enter the specified margin
+        assert float(figures["pm_deg"]) > 80
+        assert float(figures["pm_fbtap_deg"]) == pytest.approx(TAP_PM, abs=0.3)
+
+
+def test_main_fails_when_a_light_case_has_no_crossover(tmp_path, monkeypatch):
+    write_light_cases(tmp_path)
+    write_case(tmp_path, 0, two_pole(0.5, 100, 1e12), 0.0, 0.01, light=1)
+    for index in LOADED:
+        write_case(tmp_path, index, two_pole(1000, 100, 1e6), 1e-3 * index, 0.01)
     write_tap_cases(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert stb_margins.main() == 0
-    out = capsys.readouterr().out
-    assert "case 0: no load, no margin" in out
-    assert "pm_noload_deg" not in out
-    figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
-    # 1000 x 100 Hz against a 30 kHz pole: crossover at 50.8 kHz, margin 30.66 degrees
-    assert float(figures["pm_deg"]) == pytest.approx(30.66, abs=0.3)
-    assert float(figures["pm_worst_load_ma"]) == pytest.approx(7)
-    # the tap cases are judged apart and do not enter pm_deg
-    assert float(figures["pm_fbtap_deg"]) == pytest.approx(TAP_PM, abs=0.3)
+    with pytest.raises(ValueError):
+        stb_margins.main()
+
+
+def test_main_fails_without_light_cases(tmp_path, monkeypatch):
+    for index in list(LIGHT) + list(LOADED):
+        write_case(tmp_path, index, two_pole(1000, 100, 1e6), 1e-3 * (index + 1), 0.01)
+    write_tap_cases(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError):
+        stb_margins.main()
 
 
 # 1000 x 100 Hz against a 200 kHz pole: f^2 (1 + f^2 / 4e10) = 1e10 puts the crossover at 91.0 kHz,
@@ -164,14 +201,15 @@ TAP_FC = math.sqrt((-4e10 + math.sqrt(16e20 + 16e20)) / 2)
 TAP_PM = 180 - math.degrees(math.atan(TAP_FC / 100)) - math.degrees(math.atan(TAP_FC / 2e5))
 
 
-def write_tap_cases(folder, order=(13, 14)):
+def write_tap_cases(folder, order=(18, 19)):
     write_case(folder, order[0], two_pole(1000, 100, 1e6), 1e-3, 0.01, tap=1)
     write_case(folder, order[1], two_pole(1000, 100, 2e5), 50e-3, 0.01, tap=1)
 
 
 def test_tap_margin_is_the_least_in_either_order(tmp_path, monkeypatch, capsys):
-    for order in ((13, 14), (14, 13)):
-        for index in range(13):
+    for order in ((18, 19), (19, 18)):
+        write_light_cases(tmp_path)
+        for index in LOADED:
             write_case(tmp_path, index, two_pole(1000, 100, 1e7), 1e-3 * (index + 1), 0.01)
         write_tap_cases(tmp_path, order)
         monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -182,27 +220,30 @@ def test_tap_margin_is_the_least_in_either_order(tmp_path, monkeypatch, capsys):
 
 
 def test_missing_tap_cases_fail(tmp_path, monkeypatch):
-    for index in range(13):
+    write_light_cases(tmp_path)
+    for index in LOADED:
         write_case(tmp_path, index, two_pole(1000, 100, 1e7), 1e-3 * (index + 1), 0.01)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert stb_margins.main() == 1
 
 
 def test_garbled_tap_column_fails(tmp_path, monkeypatch):
-    for index in range(13):
+    write_light_cases(tmp_path)
+    for index in LOADED:
         write_case(tmp_path, index, two_pole(1000, 100, 1e7), 1e-3 * (index + 1), 0.01)
     write_tap_cases(tmp_path)
-    write_case(tmp_path, 14, two_pole(1000, 100, 2e5), 50e-3, 0.01, tap=0.5)
+    write_case(tmp_path, 19, two_pole(1000, 100, 2e5), 50e-3, 0.01, tap=0.5)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(ValueError):
         stb_margins.main()
 
 
 def test_main_fails_when_a_loaded_case_has_no_crossover(tmp_path, monkeypatch):
-    for index in range(13):
+    write_light_cases(tmp_path)
+    for index in LOADED:
         write_case(tmp_path, index, two_pole(1000, 100, 1e5), 1e-3 * (index + 1), 0.01)
     write_tap_cases(tmp_path)
-    write_case(tmp_path, 5, two_pole(0.5, 100, 1e5), 5e-3, 0.01)
+    write_case(tmp_path, 9, two_pole(0.5, 100, 1e5), 5e-3, 0.01)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(ValueError):
         stb_margins.main()
@@ -268,9 +309,9 @@ def test_garbled_gain_fails():
 
 
 def test_main_prints_the_least_phase_of_the_loaded_cases(tmp_path, monkeypatch, capsys):
-    write_case(tmp_path, 0, two_pole(1000, 100, 1e6), 0.0, 0.01)
-    for index in range(1, 13):
-        gain = dip_gain(1e5) if index == 4 else two_pole(1000, 100, 1e6)
+    write_light_cases(tmp_path)
+    for index in LOADED:
+        gain = dip_gain(1e5) if index == 9 else two_pole(1000, 100, 1e6)
         write_case(tmp_path, index, gain, 1e-3 * index, 0.01)
     write_tap_cases(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -281,7 +322,7 @@ def test_main_prints_the_least_phase_of_the_loaded_cases(tmp_path, monkeypatch, 
     margin = 180 + dip_phase(fine)
     assert float(figures["phase_low_min_deg"]) == pytest.approx(margin.min(), abs=0.1)
     assert float(figures["phase_low_min_hz"]) == pytest.approx(fine[np.argmin(margin)], rel=0.02)
-    case = next(line for line in out.splitlines() if line.startswith("case 4:"))
+    case = next(line for line in out.splitlines() if line.startswith("case 9:"))
     assert f"phase low {margin.min():.1f} deg" in case
 
 
