@@ -5,7 +5,7 @@ gain stage and coupled core, loaded by the buffer and pass device
 * over the corners; the cascode levels and so the ea_out range move with it.
 vin vin 0 {vdd}
 vsupply vin vin_ea 0
-xbias vin 0 vref_pin ibn ibp_load bias_ok hold ldo_bias
+xbias vin 0 vref_pin ibn ibp_load bias_ok bias_hold ldo_bias
 * the test block's reference diode on the bias block's other output
 xrefdiode ibp_load ibp_load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vibn_meter ibn_gate ibn 0
@@ -17,7 +17,7 @@ vreference_meter reference_meter vref_pin 0
 
 * DEVICE UNDER TEST
 xcore vsense 0 vref_pin vfb tail dref dfb ldo_core
-xea vin_ea 0 ibn_gate hold track tail dref dfb ea_out ldo_ea
+xea vin_ea 0 ibn_gate bias_hold track tail dref dfb ea_out ldo_ea
 
 * LOAD
 * The buffer and pass device load ea_out, with the pass drain held at the nominal output.

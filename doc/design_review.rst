@@ -356,25 +356,25 @@ The process crossings (``make crossings``, recorded in the note Process crossing
      - Fix
      - Covered by
      - Status
-   * - C1
+   * - X1
      - The tap delay was read where the RC node crossed half of VIN, but the tap closes where the and2 cell switches, at 0.36 to 0.54 of VIN. At ff_cold the tap closed at 89 us while the row read 112 us.
      - minor
      - The bench reads the closing from a second copy of the logic. The delay is two equal RC sections, each read by an inverter, whose sum does not depend on the inverters' threshold to first order; one section of 35 units into the and2 spread 3.1 to 1 over the crossings and gave 92.3 us at sf with 1.98 V, -40 C and low resistors (``make crossings``, commit 10341f9).
      - Row test_tap_delay; ``make crossings``; benches ``function`` and ``testseq`` at both ends of the delay.
      - Met at the eight crossings, 113 to 259 us, a spread of 2.29 to 1 (``make crossings``, commit 472993e). Every row of ``function`` and ``testseq`` holds at both ends (test_sequence_vout 2.72 and 5.10 mV, same commit).
-   * - C2
+   * - X2
      - At fs, 1.62 V, 125 C and high resistors the gain stage's reference cascode sat at its Vdsat, and 5 of 20 samples fell below 62 dB (58.5 dB) on commit 28d2d19.
      - serious
      - The gain-stage change of B3.
      - Row ea_gain at the five corners; the crossing run with 20 samples at that crossing.
      - Met: 66.9 dB at worst over the 20 samples at that crossing (``signoff sim sweeps/crossings.toml ea --corner xfs_lv_hot_rhi --samples 20``, commit 10341f9).
-   * - C3
+   * - X3
      - At sf, 1.98 V and -40 C both devices of the output tap's gate are below threshold, because the pfet's well sits at VIN, and the tap measures about 11 kOhm against the row's 5 kOhm.
      - minor
      - The pfet sits in a well of its own, switched to vsense while the tap is on and to VIN while it is off.
      - Row test_tap_ron at the five corners; the crossing run.
      - Met: 1638 Ohm at that crossing (``make crossings``, commit 472993e), against 11253 Ohm on commit 10341f9; the off leakage is unchanged.
-   * - C4
+   * - X4
      - With the 24 um Cff the drawn core's feedback factor drooped 7.9 % at 1 MHz at ff_hot, against the row's 8 %, because the wiring loads vfb more towards ground than towards vsense.
      - minor
      - Cff of 25 x 25 um, sized on the extracted core.

@@ -254,7 +254,7 @@ def read_errors(path):
 def plot_loop(run, record, out):
     folder = run_folder(run, "curve_loop", "tt")
     figure, (magnitude, phase) = new_figure(rows=2)
-    for index, colour in ((0, "tab:blue"), (1, "tab:red")):
+    for index, colour in ((0, "tab:green"), (1, "tab:blue"), (2, "tab:red")):
         try:
             freq, gain, ti = stb_margins.read_case(str(folder), "loop", index)
         except (OSError, ValueError) as error:

@@ -46,31 +46,41 @@ xmclear compare kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 
 xccmp compare vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * SUPPLY MONITOR
-* VIN over 2.5 is weighed against vref, so bias_ok rises at 1.5 V and falls at 1.45 V. Below that the gain
-* stage has too little headroom: on a 2 ms ramp it let VOUT follow VIN to 1.229 V at ff_cold before it
-* could pull ea_out down.
+* VIN over 2.5 is weighed against vref, so bias_ok and the pass wait for VIN to pass 1.5 V. Below that the
+* gain stage has too little headroom: on a 2 ms ramp it let VOUT follow VIN to 1.229 V at ff_cold before
+* it could pull ea_out down.
 xsupply_upper1 vin supply_upper1 vss sky130_fd_pr__res_high_po_0p35 l=400
 xsupply_upper2 supply_upper1 supply_upper2 vss sky130_fd_pr__res_high_po_0p35 l=400
 xsupply_upper3 supply_upper2 supply_sense vss sky130_fd_pr__res_high_po_0p35 l=400
 xsupply_lower1 supply_sense supply_lower1 vss sky130_fd_pr__res_high_po_0p35 l=400
-xsupply_lower2 supply_lower1 supply_bottom vss sky130_fd_pr__res_high_po_0p35 l=400
-* hysteresis: 50 kOhm shorted while the supply is low
-xsupply_hysteresis supply_bottom vss vss sky130_fd_pr__res_high_po_0p35 l=50
-xsupply_hysteresis_switch supply_bottom supply_low vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* one core unit for the tail; the vin side takes it all while the supply is low
+xsupply_lower2 supply_lower1 vss vss sky130_fd_pr__res_high_po_0p35 l=400
+* vref through 4 MOhm and 9.8 pF, some 40 us
+xsupply_filter1 vref supply_filter1 vss sky130_fd_pr__res_high_po_0p35 l=1000
+xsupply_filter2 supply_filter1 supply_filter2 vss sky130_fd_pr__res_high_po_0p35 l=1000
+xsupply_filter3 supply_filter2 supply_filter3 vss sky130_fd_pr__res_high_po_0p35 l=1000
+xsupply_filter4 supply_filter3 supply_reference vss sky130_fd_pr__res_high_po_0p35 l=1000
+xsupply_filter_cap supply_reference vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+* Hysteresis in time only: each edge of hold kicks the filtered reference by some 40 mV against the
+* change, which decays over the filter's 40 us. A level hysteresis latch made ngspice's operating point
+* fail its dynamic gmin stepping at ss_hot.
+xsupply_kick hold supply_reference sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* one core unit for the tail; 20/4 pair for some 6 mV of threshold sigma at VIN
 xsupply_tail supply_source pgate vin vin sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsupply_ref supply_mirror vref supply_source supply_source sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsupply_in supply_low supply_sense supply_source supply_source sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsupply_ref supply_mirror supply_reference supply_source supply_source sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsupply_in supply_low supply_sense supply_source supply_source sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xsupply_diode supply_mirror supply_mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsupply_mirror supply_low supply_mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsupply_clear compare supply_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* OUTPUT INVERTERS
-* Wide short pull-up and long narrow pull-down, so hold follows VIN while VIN is below the pfet
+* OUTPUT GATES
+* Wide short pull-up and long narrow pull-down, so ok_n follows VIN while VIN is below the pfet
 * threshold and the slow edge on compare draws little shoot-through.
-xmi1p hold compare vin vin sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi1n hold compare vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* strong pull-down keeps bias_ok low through the first part of the supply ramp
-xmi2p bias_ok hold vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmi2n bias_ok hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmi1p ok_n compare vin vin sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmi1n ok_n compare vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* bias_ok is the nor of ok_n and supply_low; the strong pull-down keeps it low through the first part of the ramp
+xmi2pa bias_ok_series ok_n vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmi2pb bias_ok supply_low bias_ok_series vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmi2na bias_ok ok_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmi2nb bias_ok supply_low vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* hold, high while bias_ok is low
+xmi3p hold bias_ok vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmi3n hold bias_ok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends ldo_bias

@@ -84,9 +84,10 @@ xcz8 cz czb sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * TRACKING ZERO
 * Cz returns to vss through an nfet whose gate follows the pass current, so the lag zero falls with
-* the output pole at light load. The track current is a 1/2400 copy of the pass (0.4 uA at 1 mA, 2 nA
-* at no load): from 1 mA up the device adds under a tenth to Rz, and at no load some 5 MOhm.
-* A fixed 606 kOhm left 22 deg at no load, and a fixed 3 MOhm left 29 to 37 deg from 1 mA up.
+* the output pole at light load. The track current is a copy of the pass at about 1/2400 (0.5 uA at
+* 1 mA, a few nA at no load). The device adds a fifth to a third of Rz at 1 mA and a few percent at 50 mA.
+* A fixed 606 kOhm left 22 deg at no load, and a fixed 3 MOhm left 29 to 37 deg from 1 mA up. Twice or
+* four times the width against the diode cost 11 and 29 deg at ff_hot and no load.
 xtrack_diode track track vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xzero czb track vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 10 MOhm bounds Rz while the pass is off; 6 MOhm left 71 deg at ff_hot and no load, 10 MOhm 77 deg

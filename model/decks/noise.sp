@@ -13,9 +13,9 @@ rtester atb 0 {rtester}
 
 * BLOCKS
 * in the order of ldo_reg, as in the block deck
-xbias vin 0 vref ibn_ea ibp_load bias_ok hold ldo_bias
+xbias vin 0 vref ibn_ea ibp_load bias_ok bias_hold ldo_bias
 xcore vdiv 0 vref vfb tail dref dfb ldo_core
-xea vin 0 ibn_ea hold track tail dref dfb ea_out ldo_ea
+xea vin 0 ibn_ea bias_hold track tail dref dfb ea_out ldo_ea
 xbuf vin 0 ea_out gate track ldo_buf
 xpass vin_pass gate drain ldo_pass
 xctrl vin 0 tm_fb tm_out tm_load bias_ok fb_done fb_sel fb_tap out_tap pre_tap load_on ldo_test_ctrl

@@ -1,4 +1,4 @@
-loop gain by two injections at the sense wire, at iload_lo and iload_hi with esr_lo
+loop gain by two injections at the sense wire, at no load, iload_lo and iload_hi with esr_lo
 .include spice/ldo_reg.spice
 
 * SUPPLY AND REFERENCE
@@ -33,12 +33,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-let loads = vector(2)
-let loads[0] = load1
-let loads[1] = load2
+let loads = vector(3)
+let loads[0] = 0
+let loads[1] = load1
+let loads[2] = load2
 let k = 0
 let iset = 0
-while k < 2
+while k < 3
   let iset = loads[k]
   alter iload dc = iset
   alter @vinj[acmag] = 1
@@ -80,10 +81,16 @@ while k < 2
   let fckhz = fc/1000
   let dcdb = gain_db[0]
   if k eq 0
+    echo "fc_noload_khz = $&fckhz"
+    echo "pm_noload_deg = $&pm"
+    echo "dc_gain_noload_db = $&dcdb"
+  end
+  if k eq 1
     echo "fc_lo_khz = $&fckhz"
     echo "pm_lo_deg = $&pm"
     echo "dc_gain_lo_db = $&dcdb"
-  else
+  end
+  if k eq 2
     echo "fc_hi_khz = $&fckhz"
     echo "pm_hi_deg = $&pm"
     echo "dc_gain_hi_db = $&dcdb"

@@ -10,9 +10,10 @@ The design's own technique is the coupled divider. The divider units and the lar
  VIN ──┬───────────────┬─────────────────────────────┬──────────────┐
        │               │                             │              │
    ldo_bias ──ibn_ea─► ldo_ea ──ea_out──► ldo_buf ──gate──► ldo_pass
-   (beta multiplier,   (folded cascode,   (NMOS gm into a     │ (pfet_01v8, 8 mm)
-    start-up, bias_ok)  Rz-Cz lead-lag)    pass replica)      ▼
-       │                 ▲    ▲                           VOUT pin ──► 4.7 uF + ESR, load
+   (beta multiplier,   (folded cascode,   (NMOS gm into a     │ (pfet_01v8, 12 mm
+    start-up, supply    Rz-Cz lead-lag,    pass replica,      │  at 0.25 um)
+    monitor, bias_ok)   tracking zero) ◄─track── load copy)   ▼
+       │ hold ──────────►  ▲    ▲                         VOUT pin ──► 4.7 uF + ESR, load
        │               dref  dfb                              │  (Kelvin point)
        │              ┌──┴────┴──────────────────────┐        │
  VREF ─(rref)────────►│ ldo_core: lvt pair, 8 x      │◄─sense─┘
@@ -21,14 +22,13 @@ The design's own technique is the coupled divider. The divider units and the lar
    bias_ok ──► ldo_test_ctrl ──► ldo_test (taps vfb / vout ──► ATB, 20 mA load)
  tm_fb, tm_out, tm_load ──┘
 ```
-
 | cell | file | contents |
 |---|---|---|
 | ldo_core | spice/ldo_core.spice | pfet_01v8_lvt input pair as separate fingers, 8 divider units, Cff |
-| ldo_ea | spice/ldo_ea.spice | tail, folded cascode with long folding sinks and degenerated lvt mirror, Rz-Cz lead-lag to vss |
-| ldo_buf | spice/ldo_buf.spice | nfet_01v8 transconductor into a diode-connected replica of the pass finger |
-| ldo_pass | spice/ldo_pass.spice | pfet_01v8 pass device, 1600 x 5/0.15 um |
-| ldo_bias | spice/ldo_bias.spice | self-biased beta multiplier, start-up, mirrors, bias_ok comparator |
+| ldo_ea | spice/ldo_ea.spice | tail, folded cascode with long folding sinks and degenerated lvt mirror, Rz-Cz lead-lag whose return to vss follows the load (tracking zero), the hold on ea_out |
+| ldo_buf | spice/ldo_buf.spice | nfet_01v8 transconductor into a diode-connected replica of the pass finger, a 75 kOhm gate floor, and a 1/2400 copy of the pass current for the tracking zero |
+| ldo_pass | spice/ldo_pass.spice | pfet_01v8 pass device, 2400 x 5/0.25 um |
+| ldo_bias | spice/ldo_bias.spice | self-biased beta multiplier, start-up, mirrors, supply monitor (VIN against vref, 1.5 V rising and 1.45 V falling), bias_ok comparator |
 | ldo_test | spice/ldo_test.spice | two transmission-gate taps onto ATB, their drivers, the bus precharge and the feedback tap's delay, the switchable 20 mA load, pin pull-downs |
 | ldo_test_ctrl | spice/ldo_test_ctrl.spice | combinational test-mode logic from sky130_fd_sc_hd cells on VIN |
 | ldo_reg | spice/ldo_reg.spice | the blocks joined, with the named force, sense and ground-return wire loads; the sense input is a port of its own |

@@ -1,6 +1,6 @@
 # coupled-divider-ldo: 1.2 V, 50 mA low-dropout regulator
 
-The regulator supplies the 1.2 V core of a SKY130 microcontroller from its 1.62 to 1.98 V input rail. It delivers 1 to 50 mA into an external 4.7 uF capacitor with 10 to 200 mOhm of ESR and holds VOUT within 1.5 % of twice its 0.6 V reference over -40 to 125 C without trim. Three pins put it in a test mode in which the production tester reads the loop's offset and load regulation on an analog test bus.
+The regulator supplies the 1.2 V core of a SKY130 microcontroller from its 1.62 to 1.98 V input rail. It delivers 0 to 50 mA into an external 4.7 uF capacitor with 10 to 200 mOhm of ESR and holds VOUT within 1.5 % of twice its 0.6 V reference over -40 to 125 C without trim. Three pins put it in a test mode in which the production tester reads the loop's offset and load regulation on an analog test bus.
 
 The untrimmed accuracy comes from the coupled divider. The feedback divider's eight units and the large lvt input pair are drawn as one common-centroid array, so the pair's offset and the divider's ratio error see the same gradients. A MIM capacitor across the divider's upper leg, matched to the pair's input capacitance, keeps the divider's ratio flat in frequency. The IP is built from the kit's 1.8 V devices only, as transistor-level SPICE with the input pair, divider and Cff drawn and extracted.
 
@@ -11,7 +11,7 @@ The untrimmed accuracy comes from the coupled divider. The feedback divider's ei
 | vin | supply | 1.62 to 1.98 V | input supply, also the logic supply |
 | vss | ground | 0 V | quiet ground of the divider, gain stage, bias, buffer and logic |
 | vss_load | ground | 0 V | return of the internal 20 mA test load alone |
-| vout | output | 1.2 V, 1 to 50 mA | to the external 4.7 uF capacitor; also the sense point |
+| vout | output | 1.2 V, 0 to 50 mA | to the external 4.7 uF capacitor; also the sense point |
 | vref | input | 0.6 V | reference from the bench through 10 kOhm |
 | atb | analog | 0 to vin | analog test bus, read by a 1 GOhm tester input with up to 100 pF of bus and cable |
 | tm_fb, tm_out, tm_load | input | VIN logic, pulled down | test-mode pins |
@@ -22,7 +22,7 @@ The untrimmed accuracy comes from the coupled divider. The feedback divider's ei
 |---|---|---|---|---|
 | VIN | 1.62 | 1.8 | 1.98 | V |
 | junction temperature | -40 | 27 | 125 | C |
-| load current | 1 | | 50 | mA |
+| load current | 0 | | 50 | mA |
 | output capacitor | | 4.7 | | uF |
 | its ESR | 10 | | 200 | mOhm |
 | VREF | | 0.6 | | V |
@@ -118,7 +118,7 @@ The table gives every row of the sign-off over the five corners (tt, ss_cold, ss
 
 Every curve comes from `make datasheet`, which runs `sweeps/datasheet.toml` at the five corners with the extracted core and plots what the benches write. Each picture names its run in small print.
 
-![Loop gain and phase at 1 and 50 mA](curves/loop_gain.png)
+![Loop gain and phase at no load, 1 and 50 mA](curves/loop_gain.png)
 
 ![1 to 50 mA load step](curves/load_step.png)
 

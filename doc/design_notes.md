@@ -184,7 +184,7 @@ On the circuit of this commit the bench gives the figures below (`signoff sim si
 | ss_cold | 42.4 | 0 | 1.2003 | 1.2241 |
 | ff_hot | 0 | 0 | 1.2159 | 1.2172 |
 
-The 2 ms ramp misses row startup_peak at tt and ss_cold. VOUT peaks while VIN passes 1.27 V (tt) to 1.35 V (ss_cold), and the row stands in the pending list.
+The 2 ms ramp missed row startup_peak at tt and ss_cold on that circuit. VOUT peaked while VIN passed 1.27 V (tt) to 1.35 V (ss_cold). The mend is the supply monitor below.
 
 ## Three measurements read a little off
 
@@ -206,12 +206,52 @@ The bench `line` steps VIN between the row's 1.62 and 1.98 V, so the corner's su
 
 The figures come from `signoff sim signoff/ldo.toml line --corner tt,ss_cold,ff_hot` on commit 23db10c. The bench's measurement lines are checked in the same way as the start-up bench's, on known line steps, slopes and dropout points.
 
+## The pass leaked at 125 C
+
+At ff, 125 C and 1.98 V the 8 mm pass at L = 0.15 um leaked about 110 uA with its gate at VIN, twenty times the divider current, so at no load VOUT climbed to 1.962 V (iq.vout_noload_v, sign-off run on commit 3c5a490).
+
+Fix: the pass is 2400 fingers of 5/0.25 um (12 mm) and its replica 6 fingers at the same length, so the ratio stays 400. The headroom run came first (`signoff sim signoff/ldo.toml headroom --corner ss_cold`): at 1.62 V, -40 C and 0.42 V across the pass, 8, 10, 12 and 14 mm carry 50 mA with the gate at 0.370, 0.394, 0.411 and 0.425 V, each with ea_out near 1.00 V. We took 12 mm, which keeps the transconductor's drain 0.41 V above vss. At no load VOUT now sits at 1.2002 V at ff_hot (bench `iq`, commit c15da65).
+
+## The loop at no load
+
+With the longer pass the no-load margin was 22.2 deg at tt (crossover 1.37 kHz) once a gate floor of about 75 kOhm (res_high_po_0p69, l = 150) was placed from VIN to the gate beside the replica. The crossover still falls below the lag zero at 3.3 kHz.
+
+Fix: Cz's bottom plate returns to vss through an nfet whose gate sits on a diode fed by a 1/2400 copy of the pass current, so the series resistance of the lag network, and with it the gain above the zero, rises as the load falls. The copy is taken from the pass gate rather than from the transconductor, because with the gate floor the transconductor carries 6 to 16 uA whatever the load. A poly string of 10 MOhm bounds the resistance while the pass is off. The least margin of the light cases (0 and 0.1 mA at every ESR) went as follows (`signoff sim signoff/ldo.toml stb`, at the corners named):
+
+| nfet and diode | string | tt | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| 3/4 against 1/4 | 3 MOhm | 60.4 | 50.1 | 63.0 | 43.7 |
+| 3/4 against 1/4 | 10 MOhm | | 62.0 | 71.5 | 56.4 |
+| 1/4 against 1/4 | 4 MOhm | | 70.6 | | 62.8 |
+| 1/4 against 1/4 | 6 MOhm | | 76.7 | | 70.6 |
+| 1/4 against 1/4 | 10 MOhm | 79.1 | 79.4 | 78.4 | 77.0 |
+
+The last line is the circuit (commit c15da65). From 1 mA up the least margin is 78.8 deg (ff_cold), against 63.7 deg in the sign-off run on commit 3c5a490, and the gain margin is at least 21.3 dB.
+
+## VOUT followed VIN on a slow ramp
+
+On the 2 ms ramp VOUT rose to 1.2222 V (tt), 1.2266 V (ss_cold) and 1.2287 V (ff_cold) with the new pass. The bias block starts at VIN of 1.1 to 1.3 V, but below about 1.36 V (ss_cold) the gain stage has too little headroom to pull ea_out down once VIN passes 1.2 V plus the dropout, so VOUT follows VIN up, and at ff_cold the stage pulls ea_out down too slowly from its top.
+
+- A hold from a replica of the tail device, released once the replica carried 80 % of its current, released at VIN of 1.1 V at ff_cold and left the peak at 1.2286 V.
+- A supply monitor in `ldo_bias` weighs VIN over 2.5 against vref with an lvt pair on one core unit, and holds bias_ok low below 1.5 V rising and 1.45 V falling. As first built it pulled ea_out low on its own, but bias_ok still rose at 1.1 to 1.3 V, so in the sequence bench the feedback tap's delay ran out while VOUT was still held at 0 V and the tap closed during the start: VOUT moved 36 mV at tt and 77 mV at ss_hot.
+- The monitor now clears the bias_ok comparator, and the inverted bias_ok (net hold) drives a 0.42/1 nfet from ea_out to vss in `ldo_ea`, so the pass, the test logic and the tap's delay all wait for the same level.
+
+The peaks are now 1.2022 to 1.2147 V and the line rows hold (`signoff sim signoff/ldo.toml startup line testseq --corner` at the five corners, commit c15da65). The dropout bench now finds the monitor, not the pass: VOUT falls out of its band at VIN of 1.466 to 1.482 V at 50 mA, where the pass alone held it down to 1.351 to 1.368 V.
+
+## The tester's sequence without its load
+
+With the light-load fixes, `testseq` holds without its 1 mA load: seq_dev_mv 0.5 to 9.3 mV and seq_read_mv at most 0.13 mV at the five corners. The bench `function` does not: after the 50 mA load is released nothing but the divider pulls VOUT down, so it stays 15 to 19 mV high for milliseconds, vout_err_pct reads 1.58 % at ss_hot and load_reg_read_mv_per_a reads 477 to 1110 mV/A (copies of the two benches without their load, `signoff sim` at the five corners, commit c15da65). The sequence keeps its 1 mA load until VOUT is pulled down after a release.
+
+## PSRR
+
+The stretch row psrr read 34.6 dB at ff_cold with the 0.15 um pass. With the 0.25 um pass and the gate floor it reads 46.1 dB at ss_cold and 49.7 to 55.9 dB at the other corners (`signoff sim signoff/ldo.toml psrr --corner` at the five corners, commit c15da65). That first attempt met the 45 dB aim, so the row psrr_target holds it there.
+
 ## Bench lessons
 
 - The supply in a deck must have a DC value as well as its ramp, because a supply written as a PWL alone is 0 V at the operating point.
 - Corner parameters such as `{vdd}` are not visible inside `.control`, so the decks copy them into vectors with `.csparam`.
 - A vector created inside a loop after an analysis lives in that analysis's plot and is gone after the next one, so loop vectors are created before the first analysis.
-- The stability script first treated every case alike. At no load and 125 C the pass leakage (about 110 uA at ff_hot) exceeds what the divider draws, the loop sits against its limit and its gain never reaches one, so the script failed the whole bench. The no-load case is now reported and not judged.
+- The stability script first treated every case alike. At no load and 125 C the pass leakage of the 0.15 um pass (about 110 uA at ff_hot) exceeded what the divider draws, the loop sat against its limit and its gain never reached one, so the script failed the whole bench, and the no-load case was then only reported. With the 0.25 um pass every light case has a crossover, and the script judges them again and fails where one has none.
 - signoff runs every deck in the kit's compatibility mode (hsa), which a deck run by hand does not get without the kit's spinit. A bench failure is reproduced by hand with that spinit copied to `.spiceinit` in the run folder.
 - The 1 GOhm filter that holds the block deck's operating point loaded ea_out in the ac runs and read the stage's gain about 20 % low. It now hangs on a unity-gain controlled source in the bench.
 - ngspice draws each device's mismatch in netlist order, so a block deck sees the same draws as the whole regulator only when it instantiates the same blocks in the same order, with no kit device ahead of them.
