@@ -380,3 +380,171 @@ The process crossings (``make crossings``, recorded in the note Process crossing
      - Cff of 25 x 25 um, sized on the extracted core.
      - Row core_flatness of ``signoff/core.toml`` on the drawn core (tt, ss_cold, ff_hot); rows total_error and phase_margin with the extracted core.
      - Met: 0.19, 6.42 and 6.50 % at tt, ss_cold and ff_hot (``signoff run signoff/core.toml``, commit 4a2dc37).
+
+Review of the signed-off build
+------------------------------
+
+One reviewer ran cases outside the benches on the signed-off build (extracted core, the other blocks from schematic, nominal sample), and a characterisation at tt, ss_cold and ff_hot ran further cases that no bench ran. Inside the specified range nothing failed. Unless a row names another run, the status figures come from ``signoff sim signoff/ldo.toml`` of the named benches at the five corners with the nominal sample and the extracted core, on commit f0ab9f0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 20 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - C1
+     - The start-up bench flagged VOUT outside its band with ``>`` inside a ``let``, which ngspice takes as output redirection, so settle_us was a product of time and deviation, not a time.
+     - serious
+     - The bench takes the last crossing into the band with ``meas ... cross=last``, with sentinels, and fails if VOUT ends outside the band. Every ``let`` of the benches, sweeps and model decks was read for the same slip; the start-up bench held the only one.
+     - Row startup; a unit test that runs the bench's own measurement lines on PWL waveforms with known answers (design notes).
+     - Closed: settle_us 1.8 to 47.5 us over the five corners, against 0 to 31.5 us as read before.
+   * - C2
+     - VOUT shorted through 50 mOhm draws 0.24 to 0.71 A, and the short's release peaks at 1.25 to 1.28 V; with no load and VIN ramped in 10 us the in-rush reaches 290 to 334 mA.
+     - serious
+     - A foldback current limit, with rows for the limit, the short, the recovery, the start-up into a resistor and the in-rush.
+     - Not built yet.
+     - Open for the protection work, listed in the pending list.
+   * - C3
+     - When VIN falls to 1.0 V for 50 us the pass conducts backwards, 65 to 70 mA at 50 mA, and a fall to 0 V draws 1.2 to 2.2 A back out of the capacitor.
+     - serious
+     - A VIN-against-VOUT comparator and the gate pulled to VIN, with a row for the dip and the 0 V case printed.
+     - Not built yet. The supply monitor now pulls ea_out to vss below about 1.5 V, which turns the transconductor off but leaves the gate to the floor alone (N5).
+     - Open for the protection work, listed in the pending list.
+   * - C4
+     - With VIN ramped in 2 ms, VOUT peaked at 1.224 V at ss_cold. With the 0.25 um pass it peaked at 1.2222 to 1.2287 V, because below about 1.36 to 1.45 V the gain stage has too little headroom to pull ea_out down while VOUT follows VIN.
+     - minor
+     - The bench runs a 2 ms ramp beside the 100 us one and prints the peak of both; a supply monitor in ``ldo_bias`` holds bias_ok low and ea_out at vss until VIN passes about 1.5 V.
+     - Row startup_peak (both ramps, five corners).
+     - Met: 1.2010 to 1.2137 V, the highest at ff_hot on the 2 ms ramp.
+   * - C5
+     - 50 to 1 mA in 1 us lifts VOUT by 19.4 mV at ss_hot, and no row holds the peak.
+     - minor
+     - A release row for 50 to 1 mA and 50 to 0 mA, with an overshoot catch.
+     - Not built yet.
+     - Open for the protection work, listed in the pending list.
+   * - C6
+     - At ff_hot the 0.15 um pass leaked about 110 uA with its gate at VIN, so VOUT climbed to 1.96 V at no load, and the no-load margin was -3.7 degrees at ff_cold.
+     - known
+     - The pass at 0.25 um (2400 x 5/0.25 um), the replica at the same length, a 75 kOhm gate floor and the tracking zero.
+     - Rows noload_error (20 samples, five corners), phase_margin_noload, undershoot_noload, iq_corners; the stability bench's cases at 0 and 0.1 mA at every ESR.
+     - Met: VOUT at no load 1.2000 to 1.2002 V (bench ``iq``), phase_margin_noload 77.1 degrees at worst (ff_hot), undershoot_noload 26.0 mV at worst (ss_hot), Iq 27.7 to 40.1 uA over the corners and 32.7 uA at tt.
+   * - C7
+     - Three measurements read a little off: the gain-stage bench loaded ea_out with its 1 GOhm hold resistor, out_read_mv and load_reg_read_mv_per_a were differences of two seven-digit ``meas`` results, and the glitch guard of the test-block bench ended long before a closing through the delay.
+     - minor
+     - The hold filter hangs on a buffer, the function bench measures the differences themselves with sentinels, and the glitch guard runs to 399 us.
+     - Rows ea_gain, test_read_out, test_read_load_reg and test_tap_delay; the scratch checks in the design notes.
+     - Closed: each measurement was run once on a waveform with a known answer (design notes), and every row holds on the new figures.
+
+Review of the second-phase plan
+-------------------------------
+
+One reviewer read the specification and the plan's second phase and worked its cases on bare devices and on a copy of the regulator with the light-load fix as first written. The plan was changed for each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 20 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - P1
+     - With the longer pass and the gate floor the no-load margin was 22.3 degrees at tt and 24.2 degrees at ff_cold, because the no-load crossover still falls below the lag zero.
+     - serious
+     - The lag zero follows the load. As built, Cz returns to vss through an nfet whose gate follows a 1/2400 copy of the pass current, with 10 MOhm of poly beside it; the copy follows the replica, because with the gate floor the transconductor's current no longer falls with the load.
+     - Row phase_margin_noload; row phase_margin with the same build.
+     - Met: 77.1 to 79.8 degrees at 0 and 0.1 mA, and 78.8 to 80.2 degrees from 1 mA up, against 22.2 degrees at tt with the fixed Rz (bench ``stb``).
+   * - P2
+     - The current limit keeps stealing from ea_out until vfb reaches vref, so the recovery from a short peaks like a release from 75 to 150 mA.
+     - serious
+     - The recovery row at 1.26 V and an overshoot catch.
+     - Not built yet.
+     - Open for the protection work, listed in the pending list.
+   * - P3
+     - A comparator that trips at VIN equal to VOUT cannot hold the reverse current to 1 mA: with the gate at 0 V, 72 to 233 mA flows back.
+     - serious
+     - The comparator trips at VOUT plus about 0.1 V with hysteresis, and it and bias_ok low pull ea_out to vss and the gate to VIN.
+     - Not built yet.
+     - Open for the protection work, listed in the pending list.
+   * - P4
+     - A fold threshold taken from vfb through a resistor moves VOUT by 120 mV for each uA.
+     - minor
+     - The fold reads vfb on a MOS gate only.
+     - Not built yet.
+     - Open for the protection work, listed in the pending list.
+
+Review of the light-load build
+------------------------------
+
+The light-load build changed the plan in three places: the tracking zero sits in Cz's return and follows a copy of the pass current, and a supply monitor holds bias_ok and ea_out below about 1.5 V. One reviewer who had no part in it read the specification, the plan and these changes, and simulated cases on the build at commit c15da65 (schematic blocks, nominal sample unless a row says otherwise). The monitor was changed for N2 and N3 before the status runs, which name their own commits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 20 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - N1
+     - The monitor's release turns the pass fully on, so every ramp draws a large in-rush: 125 to 162 mA on a 2 ms ramp at 1 mA, up to 389 mA on a 100 us ramp at no load at ff_cold, and 161 to 193 mA after a 20 us dip to 1.40 V at 50 mA.
+     - serious
+     - A soft start that clamps ea_out under a ramp was tried and dropped (design notes); the in-rush is bounded by the current limit of the protection work, with its in-rush row.
+     - Not built yet.
+     - Open, listed in the pending list: 132 to 167 mA on the 2 ms ramp at 0.05 Ohm of supply (scratch start-up deck, commit f0ab9f0).
+   * - N2
+     - bias_ok toggled at power-up, 35 times in 11 us at ff_hot on the benches' 0.05 Ohm supply and up to 101 times with 1 Ohm, because the pair's kick on vref and the in-rush's drop in VIN exceeded the monitor's 17 to 39 mV of hysteresis.
+     - serious
+     - The monitor reads vref through 4 MOhm and 9.8 pF, and each edge of hold kicks that filtered reference by about 40 mV against the change for some 40 us. A level hysteresis from hold was tried first and made ngspice's operating point fail its dynamic gmin stepping at ss_hot (design notes).
+     - A scratch start-up deck with 0.05, 0.2 and 1 Ohm of supply at the five corners (design notes); rows bias_ok_holds and test_sequence_vout.
+     - Mended for 0.05 and 0.2 Ohm: bias_ok rises once at every corner (commit f0ab9f0). With 1 Ohm it still toggles 2 to 40 times, because 110 to 150 mA of in-rush drops VIN by more than the kick, and that case stays open with N1.
+   * - N3
+     - The monitor rose at 1.471 to 1.489 V and fell at 1.450 to 1.454 V, with a threshold sigma of 8 mV over 30 samples, so its 4-sigma low end came near the band where the gain stage lacks headroom.
+     - minor
+     - The level hysteresis is gone (N2), and the pair is 20/4 um.
+     - A scratch deck of the bias block alone on a slow ramp up and down, 30 samples at tt, ss_cold and ff_hot (design notes).
+     - Closed: bias_ok rises at 1.487 to 1.517 V and falls at 1.487 to 1.513 V over the samples, with a sigma of 6.4 mV (commit f0ab9f0).
+   * - N4
+     - A step from no load to 50 mA that comes 1 to 3 ms after a release from 50 mA undershoots by up to 58.5 mV at ss_cold with 200 mOhm, because only the divider discharges VOUT after the release, and ea_out sits at its bottom when the step arrives.
+     - serious
+     - The overshoot catch of the protection work.
+     - Not built yet.
+     - Open, listed in the pending list.
+   * - N5
+     - VIN falling from 1.62 to 1.0 V in 1 us at 50 mA still draws 1.56 mA (ss_hot) and 1.78 mA (ff_hot) back, because the hold only pulls ea_out down and the gate rises through the floor alone.
+     - serious
+     - The gate pull-up and the VIN-against-VOUT comparator of the protection work.
+     - Not built yet.
+     - Open, listed in the pending list with C3.
+   * - N6
+     - The tracking nfet adds 115 to 182 kOhm to Rz at 1 mA (19 to 30 %) and 16 to 30 kOhm at 50 mA, where the plan asked for a few percent from 1 mA up.
+     - minor
+     - Kept: the specified margins hold, and twice or four times the width against the diode cost 11 and 29 degrees at ff_hot and no load (66.1 and 48.3 degrees against 77.0). The device comment states the real share.
+     - Rows phase_margin and phase_margin_noload.
+     - Checked: phase_margin 78.8 degrees at worst, 113 to 127 degrees at 50 mA and 200 mOhm (bench ``stb``, commit f0ab9f0).
+   * - N7
+     - The start-up peak at ff_hot on the 2 ms ramp spread 1.2120 to 1.2159 V over 12 samples, about 1.220 V at 4 sigma against 1.218 V.
+     - minor
+     - None yet. The peak follows the in-rush of N1, and the current limit of the protection work is expected to lower both.
+     - Row startup_peak at the nominal sample; 12 samples at ff_hot through a scratch row.
+     - Met at the nominal sample, 1.2137 V at ff_hot. Over 12 samples at ff_hot it spreads 1.2114 to 1.2156 V with a sigma of 1.5 mV (commit f0ab9f0), so the 4-sigma margin stays thin. Open with N1, listed in the pending list.
+   * - N8
+     - 3.45 ms after a release to no load VOUT still stands 7.8 to 15.8 mV high, because only the divider pulls it down.
+     - minor
+     - The overshoot catch of the protection work.
+     - Not built yet.
+     - Open, listed in the pending list with N4.
+   * - N9
+     - The pending list still held the no-load items and startup_peak, which now hold.
+     - minor
+     - Removed.
+     - The pending list, printed by CI.
+     - Closed.

@@ -78,12 +78,13 @@ set i_upper = "$&i_upper"
 
 * LOAD ENDS
 * Bisection on the level: a higher level sets ea_out lower and cuts the pass current.
-* 16 steps leave 20 uV of level, under 0.05 % of either load current.
+* 20 steps leave 1.2 uV of level. With the gate floor the replica carries only part of the
+* transconductor's current at 1 mA, and the 20 uV of 16 steps moved the pass current by up to 0.2 %.
 set load = lo
 foreach target $target_lo $target_hi
   set level_low = -0.3
   set level_high = 1.0
-  repeat 16
+  repeat 20
     let level_try = ($level_low + $level_high)/2
     set level_try = "$&level_try"
     alter vlevel dc = $level_try

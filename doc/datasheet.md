@@ -29,7 +29,9 @@ The untrimmed accuracy comes from the coupled divider. The feedback divider's ei
 | VREF source impedance | | 10 | | kOhm |
 | test-bus capacitance | | | 100 | pF |
 
-The load must never fall below 1 mA. At no load and 125 C the pass device's leakage exceeds what the divider draws, and VOUT rises towards VIN: 1.962 V at ff_hot (`signoff sim signoff/ldo.toml iq --corner ff_hot`, commit 3c5a490, extracted core) and up to 1.610 V at the process crossings with 1.62 V (`make crossings`, commit 472993e). Cold, the loop still holds 1.200 V at no load, but with a phase margin of only -3.7 degrees at ff_cold (sign-off run on commit 3c5a490) and -1.8 to 6.1 degrees at the cold crossings (`make crossings`, commit 472993e). From 1 mA up every corner and crossing holds VOUT within its limit with at least 50 degrees of margin, as the table below shows.
+The regulator holds VOUT from no load to 50 mA. The pass device is 12 mm at 0.25 um, whose leakage at 125 C stays well under the divider's 5 uA, so VOUT sits at 1.2000 to 1.2002 V at no load over the five corners. A 75 kOhm floor from VIN to the pass gate keeps the gate pole high when the pass carries only the divider's current, and the lag network's return to ground follows the load, so the loop keeps at least 77 degrees of phase margin at 0 and 0.1 mA (`signoff sim signoff/ldo.toml iq stb --corner` at the five corners, commit f0ab9f0, extracted core). The rows from no load are in the table below.
+
+A supply monitor holds the regulator off until VIN passes about 1.5 V. It weighs VIN over 2.5 against VREF, so it needs the reference to be present before VIN rises. While VIN is below it, bias_ok stays low, the test logic is held off, and the gain stage's output is held at ground, so the pass is off. Over 30 mismatch samples at tt, ss_cold and ff_hot it switches between 1.487 and 1.517 V, with a sigma of 6.4 mV, and a falling VIN turns the output off at the same level. Because of this, VOUT leaves its 1.5 % band at VIN of about 1.5 V at 50 mA rather than at the pass device's own dropout (dropout_v in the line bench). When the monitor releases, the pass charges the output capacitor at 130 to 170 mA for some 40 us. The supply's source impedance must stay under 0.2 Ohm during that time: with 1 Ohm the in-rush pulls VIN back under the monitor's threshold and bias_ok toggles until the capacitor is charged (a scratch start-up deck at the five corners, commit f0ab9f0).
 
 The stability rows hold with the capacitor straight on the pin and again behind 2 nH and 50 mOhm of bond and trace, with 0, 200 pF or 2 nF of capacitance on the die side (row package_phase_margin). Every unity-gain crossing up to 100 MHz is judged, and in every case the only one is the loop's own, between 9 and 270 kHz.
 
@@ -53,7 +55,7 @@ The tester loads VOUT with 1 mA (1.2 kOhm) throughout, and its meter reaches ATB
 3. tm_load on, and read VOUT again 1 ms later. The load current is the change in supply current. The lead-lag network leaves a tail of some 50 us in VOUT, so a reading 200 us after the load change overstates the load regulation several times over.
 4. Code 00 to leave the test mode.
 
-A reading taken before the feedback tap has closed returns the precharge level, which lies within a few mV of the true reading, so the wait in step 1 must never be shortened. The precharge serves only a meter that is on the bus before the tap closes. A relay closing 300 us into code 10 onto a cable left at 0 V lifts VOUT by 234 to 262 mV and leaves the reading 2 to 2.7 mV off 500 us later (bench `function` at the five corners on commit 10341f9), while one closing at 50 us moves VOUT by at most 0.38 mV (rows test_meter_vout and test_meter_read). Without the 1 mA load, the offset reads up to 34 mV high at ff_hot, where the pass leakage lifts VOUT, and up to 7 mV high at ff_cold (a copy of the bench `testseq` without its load, run once at each corner on commit 4a2dc37).
+A reading taken before the feedback tap has closed returns the precharge level, which lies within a few mV of the true reading, so the wait in step 1 must never be shortened. The precharge serves only a meter that is on the bus before the tap closes. A relay closing 300 us into code 10 onto a cable left at 0 V lifts VOUT by 234 to 262 mV and leaves the reading 2 to 2.7 mV off 500 us later (bench `function` at the five corners on commit 10341f9), while one closing at 50 us moves VOUT by at most 0.38 mV (rows test_meter_vout and test_meter_read). The 1 mA load is kept because nothing but the load pulls VOUT down after a load is released. Without it, the sequence bench still reads within 0.13 mV, but after a 50 mA release VOUT stays 15 to 19 mV high for milliseconds, and the bench `function` then reads the load regulation as 477 to 1110 mV/A (copies of the benches `testseq` and `function` without their load, at the five corners on commit c15da65).
 
 ## Electrical characteristics
 

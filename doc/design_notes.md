@@ -234,9 +234,25 @@ On the 2 ms ramp VOUT rose to 1.2222 V (tt), 1.2266 V (ss_cold) and 1.2287 V (ff
 
 - A hold from a replica of the tail device, released once the replica carried 80 % of its current, released at VIN of 1.1 V at ff_cold and left the peak at 1.2286 V.
 - A supply monitor in `ldo_bias` weighs VIN over 2.5 against vref with an lvt pair on one core unit, and holds bias_ok low below 1.5 V rising and 1.45 V falling. As first built it pulled ea_out low on its own, but bias_ok still rose at 1.1 to 1.3 V, so in the sequence bench the feedback tap's delay ran out while VOUT was still held at 0 V and the tap closed during the start: VOUT moved 36 mV at tt and 77 mV at ss_hot.
-- The monitor now clears the bias_ok comparator, and the inverted bias_ok (net hold) drives a 0.42/1 nfet from ea_out to vss in `ldo_ea`, so the pass, the test logic and the tap's delay all wait for the same level.
+- The monitor's output now enters bias_ok through a nor gate, and the inverted bias_ok (net hold) drives a 0.42/1 nfet from ea_out to vss in `ldo_ea`, so the pass, the test logic and the tap's delay all wait for the same level. When the monitor first cleared the bias_ok comparator's own node instead, the operating points of `testbus` fell back to a transient start and found a wrong state at 39 of 100 samples (sign-off run on commit 3de8b5c).
 
-The peaks are now 1.2022 to 1.2147 V and the line rows hold (`signoff sim signoff/ldo.toml startup line testseq --corner` at the five corners, commit c15da65). The dropout bench now finds the monitor, not the pass: VOUT falls out of its band at VIN of 1.466 to 1.482 V at 50 mA, where the pass alone held it down to 1.351 to 1.368 V.
+The dropout bench now finds the monitor, not the pass: VOUT falls out of its band at VIN of about 1.5 V at 50 mA, where the pass alone held it down to 1.351 to 1.368 V.
+
+## A level hysteresis broke the operating point
+
+The monitor first had a level hysteresis: a 100 kOhm resistor at the divider's bottom, shorted while hold was high, for 1.5 V rising and 1.40 V falling. ngspice's dynamic gmin stepping then failed at about half the points of the `dc` sweep at ss_hot, where true gmin stepping still converged, and the model bench rejected the run. With the hold device on ea_out at 0.42/1 the same sweep converged to a wrong point at ss_cold and ss_hot (error_pct 175 %). Removing either the hysteresis switch or the hold device cleared it, and a hysteresis from a second mirror device instead of the divider failed in the same way, so the fault is any latch whose state acts on the loop.
+
+Fix: the hysteresis is in time only. The monitor reads vref through 4 MOhm and 9.8 pF, and a 0.29 pF MIM from hold kicks that filtered reference by about 40 mV against each edge of hold, decaying over some 40 us. At DC there is no latch, and every bench converges with no failed stepping at the five corners (commit f0ab9f0). Over 30 samples at tt, ss_cold and ff_hot bias_ok rises at 1.487 to 1.517 V and falls at 1.487 to 1.513 V on a slow ramp up and down, with a sigma of 6.4 mV (a scratch deck of the bias block alone, `signoff sim` with 30 samples, not kept), after the pair went from 10/2 to 20/4 um.
+
+## bias_ok toggled at power-up
+
+With the level hysteresis as first drawn (its switch on the comparator's output node) bias_ok toggled 35 times in 11 us at ff_hot on the 2 ms ramp (review run on commit c15da65). Each release turns the pass fully on, and the in-rush of 100 to 170 mA drops VIN through the supply's resistance while the pair's kick moves vref, by more than the 17 to 39 mV of hysteresis.
+
+Fix: the timed hysteresis above, and the filter on the monitor's vref. A scratch start-up deck with a 2 ms ramp, 1 mA and 0.05, 0.2 and 1 Ohm of supply (`signoff sim` at the five corners, commit f0ab9f0, not kept) shows one rise of bias_ok at every corner with 0.05 and 0.2 Ohm, and 2 to 40 with 1 Ohm, where 110 to 150 mA of in-rush drops VIN by more than the kick. That case waits for the current limit.
+
+## A soft start on ea_out
+
+A soft start was tried against the in-rush: a pfet_01v8_lvt in a well of its own clamped ea_out to an lvt threshold above a ramp, charged by 0.1 uA into 9.8 pF once hold fell. At ff_hot the ramp source gave 37 mV/us rather than 10, and because the pass current grows exponentially with ea_out, a clamp that rises steadily still lets the current grow by e in every 90 mV. The 2 ms peak rose from 1.2170 to 1.2182 V at ff_hot (`signoff sim signoff/ldo.toml startup` at the five corners). We dropped it. The in-rush is left to the current limit.
 
 ## The tester's sequence without its load
 
@@ -258,3 +274,4 @@ The stretch row psrr read 34.6 dB at ff_cold with the 0.15 um pass. With the 0.2
 - OpenROAD's detailed router leaves its DRC report empty both when the routing is clean and when it stops early, so the flow script also reads the router's last count of violations from its log.
 - Inside a `let`, `>` and `<` redirect the output to a file. Comparisons there are written with `gt`, `lt`, `ge` and `le`.
 - A `meas` result keeps seven significant digits, so a small difference of two large readings is measured on a vector of the difference.
+- The gain-stage bench and the model's block decks first named the bias block's new hold output `hold`, the name of their own 1 GOhm filter node, which tied the stage's hold device to the filtered ea_out and railed ea_out at 1.8 V. The decks name it bias_hold.
