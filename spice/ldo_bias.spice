@@ -70,6 +70,7 @@ xsupply_ref supply_mirror supply_reference supply_source supply_source sky130_fd
 xsupply_in supply_low supply_sense supply_source supply_source sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xsupply_diode supply_mirror supply_mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsupply_mirror supply_low supply_mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * OUTPUT GATES
 * Wide short pull-up and long narrow pull-down, so ok_n follows VIN while VIN is below the pfet
 * threshold and the slow edge on compare draws little shoot-through.
