@@ -401,7 +401,7 @@ One reviewer ran cases outside the benches on the signed-off build (extracted co
      - serious
      - The bench takes the last crossing into the band with ``meas ... cross=last``, with sentinels, and fails if VOUT ends outside the band. Every ``let`` of the benches, sweeps and model decks was read for the same slip; the start-up bench held the only one.
      - Row startup; a unit test that runs the bench's own measurement lines on PWL waveforms with known answers (design notes).
-     - Closed: settle_us 1.8 to 47.5 us over the five corners, against 0 to 31.5 us as read before.
+     - Closed: settle_us 3.5 to 47.5 us over the five corners, against 0 to 31.5 us as read before.
    * - C2
      - VOUT shorted through 50 mOhm draws 0.24 to 0.71 A, and the short's release peaks at 1.25 to 1.28 V; with no load and VIN ramped in 10 us the in-rush reaches 290 to 334 mA.
      - serious
@@ -419,7 +419,7 @@ One reviewer ran cases outside the benches on the signed-off build (extracted co
      - minor
      - The bench runs a 2 ms ramp beside the 100 us one and prints the peak of both; a supply monitor in ``ldo_bias`` holds bias_ok low and ea_out at vss until VIN passes about 1.5 V.
      - Row startup_peak (both ramps, five corners).
-     - Met: 1.2010 to 1.2137 V, the highest at ff_hot on the 2 ms ramp.
+     - Met: 1.2008 to 1.2137 V, the highest at ff_hot on the 2 ms ramp.
    * - C5
      - 50 to 1 mA in 1 us lifts VOUT by 19.4 mV at ss_hot, and no row holds the peak.
      - minor
@@ -431,7 +431,7 @@ One reviewer ran cases outside the benches on the signed-off build (extracted co
      - known
      - The pass at 0.25 um (2400 x 5/0.25 um), the replica at the same length, a 75 kOhm gate floor and the tracking zero.
      - Rows noload_error (20 samples, five corners), phase_margin_noload, undershoot_noload, iq_corners; the stability bench's cases at 0 and 0.1 mA at every ESR.
-     - Met: VOUT at no load 1.2000 to 1.2002 V (bench ``iq``), phase_margin_noload 77.1 degrees at worst (ff_hot), undershoot_noload 26.0 mV at worst (ss_hot), Iq 27.7 to 40.1 uA over the corners and 32.7 uA at tt.
+     - Met: VOUT at no load 1.2000 to 1.2002 V (bench ``iq``), phase_margin_noload 77.1 degrees at worst (ff_hot), undershoot_noload 26.0 mV at worst (ss_hot), Iq 28.7 to 40.1 uA over the corners and 32.7 uA at tt.
    * - C7
      - Three measurements read a little off: the gain-stage bench loaded ea_out with its 1 GOhm hold resistor, out_read_mv and load_reg_read_mv_per_a were differences of two seven-digit ``meas`` results, and the glitch guard of the test-block bench ended long before a closing through the delay.
      - minor
@@ -511,7 +511,7 @@ The light-load build changed the plan in three places: the tracking zero sits in
      - minor
      - The level hysteresis is gone (N2), and the pair is 20/4 um.
      - A scratch deck of the bias block alone on a slow ramp up and down, 30 samples at tt, ss_cold and ff_hot (design notes).
-     - Closed: bias_ok rises at 1.487 to 1.517 V and falls at 1.487 to 1.513 V over the samples, with a sigma of 6.4 mV (commit f0ab9f0).
+     - Closed: bias_ok rises at 1.487 to 1.517 V and falls at 1.487 to 1.513 V over the samples, with a sigma of 6.4 mV (scratch deck on the bias block of commit f0ab9f0).
    * - N4
      - A step from no load to 50 mA that comes 1 to 3 ms after a release from 50 mA undershoots by up to 58.5 mV at ss_cold with 200 mOhm, because only the divider discharges VOUT after the release, and ea_out sits at its bottom when the step arrives.
      - serious
