@@ -44,7 +44,7 @@ The pins, the test modes with the tester's sequence, the operating conditions, t
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a fresh clone of commit 3c5a490, which ran `signoff run` on `signoff/core.toml` and then on `signoff/ldo.toml`. The commits after it change only documents and the generated tables. In every bench that holds the core (input pair, divider and Cff), the core is the drawn one, extracted by Magic with its wiring capacitance, and every other block is simulated from its schematic; the column netlist says which. The rows of the benches `bias` and `testblk` hold no core. The model rows come from the model's command bench, the logic rows from Icarus simulations of the RTL and of the routed netlist. The typical corner is tt (1.8 V, 27 C). The worst case is taken over tt, ss_cold, ss_hot, ff_cold and ff_hot, and over the 20 mismatch samples where the row has them. For such rows the tt column gives the worst tt sample. The verdict was SIGNOFF PASS for the core and SIGNOFF PASS for the regulator, with all four planted faults caught (the core's pair finger moved to its row end, the precharge gate wired to vss, the mirror's degeneration unit started at vin, and fb_sel without its tm_out term).
+Every figure below comes from one run of `.ci/run` on a fresh clone of commit f6673d2, which ran `signoff run` on `signoff/core.toml` and then on `signoff/ldo.toml`. The commits after it change only documents, device comments and the generated tables. In every bench that holds the core (input pair, divider and Cff), the core is the drawn one, extracted by Magic with its wiring capacitance, and every other block is simulated from its schematic; the column netlist says which. The rows of the benches `bias` and `testblk` hold no core. The model rows come from the model's command bench, the logic rows from Icarus simulations of the RTL and of the routed netlist. The typical corner is tt (1.8 V, 27 C). The worst case is taken over tt, ss_cold, ss_hot, ff_cold and ff_hot, and over the 20 mismatch samples where the row has them. For such rows the tt column gives the worst tt sample. The verdict was SIGNOFF PASS for the core and SIGNOFF PASS for the regulator, with all four planted faults caught (the core's pair finger moved to its row end, the precharge gate wired to vss, the mirror's degeneration unit started at vin, and fb_sel without its tm_out term).
 
 <!-- results table: written by doc/write_tables.py from the sign-off run; do not edit by hand -->
 | row | limit | tt | worst case | netlist | status |
@@ -97,9 +97,9 @@ Every figure below comes from one run of `.ci/run` on a fresh clone of commit 3c
 | core_flatness (`signoff/core.toml`) | at most 8 % | 0.191 % | 6.50 % (ff_hot) | drawn core, extracted | met |
 <!-- end of results table -->
 
-The rows from ea_offset_sigma down are the project's own. The stretch row psrr is missed and gates nothing, and it stands in `signoff/pending` with its reason, together with the two no-load items. Outside the table, the same run prints the no-load phase margin (stb.pm_noload_deg, -3.7 degrees at ff_cold), which is why 1 mA is the least load, and the least phase of the loop gain below its crossover (stb.phase_low_min_deg, 15.0 degrees at 341 Hz at ss_hot, at 1 mA), so a conditionally stable loop would show.
+The rows from ea_offset_sigma down are the project's own. The project's rows noload_error, phase_margin_noload, undershoot_noload and iq_corners carry the specified error, margin, undershoot and quiescent current down to no load at every corner, and the stretch row psrr is now met, with the project's row psrr_target at 45 dB. Outside the table, the same run prints the least phase of the loop gain below its crossover (stb.phase_low_min_deg, 10.7 degrees at 294 Hz at ff_hot, at 1 mA), so a conditionally stable loop would show.
 
-The release run, `signoff run signoff/ldo.toml --release` on commit 4683704 in the project's checkout, ended with SIGNOFF PASS after 7.6 minutes. The project's own open items in `signoff/pending` (the missed stretch row psrr and the two no-load items) stand outside its judgement and are still open.
+The open items in `signoff/pending` are the project's own and stand outside the verdict: the current limit, the reverse-current path and the overshoot catch, which are not built yet, each with the cases that wait for it.
 
 ## Commands
 
@@ -112,7 +112,7 @@ The tools needed besides the kit under `$PDK_ROOT` are ngspice, Magic, the klayo
 - `make montecarlo` runs the error model over 200 mismatch samples at tt outside CI and writes `build/montecarlo/errors.csv`; the datasheet records its run.
 - `make datasheet RUN=... CORE_RUN=... COMMIT=...` remakes the datasheet's curves and writes the two generated tables, this README's and the datasheet's, from a copy of a whole sign-off run's folders.
 
-They stop with a message when a tool or `PDK_ROOT` or `FLOW_HOME` is missing. The whole of `.ci/run` took 9.5 minutes on 8 cores in the run named above, of which 474 s went to the regulator's rows (the OpenROAD flow and the model bench among them), 63 s to its three planted faults and 19 s to the core's DRC, LVS, extraction, row and planted fault.
+They stop with a message when a tool or `PDK_ROOT` or `FLOW_HOME` is missing. The whole of `.ci/run` took 11.0 minutes on 8 cores in the run named above, of which 568 s went to the regulator's rows (the OpenROAD flow and the model bench among them) and 72 s to its three planted faults.
 
 ## Layout of the project
 
