@@ -56,13 +56,13 @@ class Row:
 
 # NUMBERS AND LIMITS
 
-def figure(value):
-    """Three significant digits, and whole numbers from 1000 up."""
+def figure(value, digits=3):
+    """Three significant digits, or as many as asked, and whole numbers from 1000 up."""
     if value == 0:
         return "0"
-    if abs(float(f"{value:.3g}")) >= 1000:
+    if abs(float(f"{value:.{digits}g}")) >= 1000:
         return f"{value:.0f}"
-    text = f"{value:#.3g}"
+    text = f"{value:#.{digits}g}"
     if "e" in text:
         return f"{value:.2e}"
     return text.rstrip(".")
@@ -70,6 +70,13 @@ def figure(value):
 
 def bound(value):
     return f"{value:g}"
+
+
+def digits_for(row):
+    """Three significant digits, or as many as the row's limit has, so a figure near 1.218 shows its gap."""
+    counts = [len(bound(abs(value)).replace(".", "").strip("0")) for value in (row.low, row.high)
+              if value is not None and value != 0 and "e" not in bound(value)]
+    return max([3] + counts)
 
 
 def limit_text(row, with_unit=True):
@@ -313,7 +320,7 @@ def tt_values(row):
 
 def tt_text(row):
     at_tt = tt_values(row)
-    return figure(worst(row, at_tt)[1]) + f" {row.unit}" * bool(row.unit) if at_tt else ""
+    return figure(worst(row, at_tt)[1], digits_for(row)) + f" {row.unit}" * bool(row.unit) if at_tt else ""
 
 
 def worst_text(row):
@@ -322,15 +329,16 @@ def worst_text(row):
     unit = f" {row.unit}" * bool(row.unit)
     if {corner_of(where) for where, _ in row.values} == {"tt"}:
         return "(tt only)"
+    digits = digits_for(row)
     if len({value for _, value in row.values}) == 1:
-        return figure(row.values[0][1]) + unit
+        return figure(row.values[0][1], digits) + unit
     if row.low is not None and row.high is not None and row.low != -row.high:
         least = min(row.values, key=lambda pair: pair[1])
         most = max(row.values, key=lambda pair: pair[1])
-        return (f"{figure(least[1])}{unit} and {figure(most[1])}{unit} "
+        return (f"{figure(least[1], digits)}{unit} and {figure(most[1], digits)}{unit} "
                 f"({corner_of(least[0])}, {corner_of(most[0])})")
     where, value = worst(row, row.values)
-    return f"{figure(value)}{unit} ({corner_of(where)})"
+    return f"{figure(value, digits)}{unit} ({corner_of(where)})"
 
 
 def readme_lines(rows, core_rows=()):
@@ -357,11 +365,11 @@ def readme_lines(rows, core_rows=()):
 def typical_text(row):
     """Nominal tt, or the median of the tt samples marked with an asterisk where no nominal run exists."""
     if row.nominal is not None:
-        return figure(row.nominal), False
+        return figure(row.nominal, digits_for(row)), False
     at_tt = [value for _, value in tt_values(row)]
     if not at_tt:
         return "", False
-    return figure(statistics.median(at_tt)) + "\\*", True
+    return figure(statistics.median(at_tt), digits_for(row)) + "\\*", True
 
 
 def datasheet_lines(rows, report, commit, core=None):
@@ -383,7 +391,8 @@ def datasheet_lines(rows, report, commit, core=None):
         numbers = [value for _, value in row.values]
         typical, star = typical_text(row)
         starred |= star
-        least, most = (figure(min(numbers)), figure(max(numbers))) if numbers else ("", "")
+        digits = digits_for(row)
+        least, most = (figure(min(numbers), digits), figure(max(numbers), digits)) if numbers else ("", "")
         lines.append(f"| {row.name}{' (stretch)' * row.stretch} | {least} | {typical} | {most} | {row.unit} | "
                      f"{limit_text(row, with_unit=False)} | {source} | {row.status} |")
     if starred:

@@ -43,6 +43,26 @@ def test_three_significant_digits(value, text):
     assert write_tables.figure(value) == text
 
 
+@pytest.mark.parametrize("value, digits, text", [(1.2061, 4, "1.206"), (1.2137, 4, "1.214"), (1.2061, 3, "1.21")])
+def test_more_digits_where_asked(value, digits, text):
+    assert write_tables.figure(value, digits) == text
+
+
+@pytest.mark.parametrize("low, high, digits", [
+    (None, 1.218, 4), (None, 1.5, 3), (50, None, 3), (-20, 20, 3), (None, 0, 3), (None, 0.3, 3), (None, 1000, 3),
+])
+def test_digits_follow_the_limit(low, high, digits):
+    assert write_tables.digits_for(plain_row(low, high)) == digits
+
+
+def test_figures_near_a_four_digit_limit_keep_four_digits():
+    row = plain_row(high=1.218, unit="V", values=[("tt", 1.2061), ("ff_hot", 1.2137)])
+    assert write_tables.worst_text(row) == "1.214 V (ff_hot)"
+    assert write_tables.tt_text(row) == "1.206 V"
+    row = plain_row(high=1.218, unit="V", values=[("ff_hot", 1.2137), ("tt", 1.2061)])
+    assert write_tables.worst_text(row) == "1.214 V (ff_hot)"
+
+
 @pytest.mark.parametrize("low, high, unit, text", [
     (None, 1.5, "%", "at most 1.5 %"), (50, None, "deg", "at least 50 deg"),
     (-20, 20, "mV/A", "within 20 mV/A"), (15, 25, "mA", "15 to 25 mA"), (None, 0, "", "0"),

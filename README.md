@@ -49,49 +49,57 @@ Every figure below comes from one run of `.ci/run` on a fresh clone of commit f6
 <!-- results table: written by doc/write_tables.py from the sign-off run; do not edit by hand -->
 | row | limit | tt | worst case | netlist | status |
 |---|---|---|---|---|---|
-| function_typ | at most 1.5 % | 0.0467 % | (tt only) | extracted core | met |
-| function | at most 1.5 % | 0.0467 % | 0.111 % (ss_hot) | extracted core | met |
-| total_error | at most 1.5 % | 0.229 % | 0.240 % (ss_cold) | extracted core | met |
-| load_reg | within 20 mV/A | 1.69 mV/A | 2.10 mV/A (ss_cold) | extracted core | met |
-| phase_margin | at least 50 deg | 70.2 deg | 63.7 deg (ff_hot) | extracted core | met |
-| undershoot | at most 40 mV | 25.6 mV | 28.1 mV (ss_hot) | extracted core | met |
-| testbus_fb | at most 0.3 mV | 0.122 mV | 0.130 mV (ss_cold) | extracted core | met |
+| function_typ | at most 1.5 % | 0.0258 % | (tt only) | extracted core | met |
+| function | at most 1.5 % | 0.0258 % | 0.0770 % (ss_hot) | extracted core | met |
+| total_error | at most 1.5 % | 0.232 % | 0.240 % (ss_cold) | extracted core | met |
+| load_reg | within 20 mV/A | 1.25 mV/A | 1.59 mV/A (ss_hot) | extracted core | met |
+| phase_margin | at least 50 deg | 79.7 deg | 78.8 deg (ff_cold) | extracted core | met |
+| undershoot | at most 40 mV | 18.5 mV | 21.9 mV (ss_hot) | extracted core | met |
+| testbus_fb | at most 0.3 mV | 0.121 mV | 0.130 mV (ss_cold) | extracted core | met |
 | testbus_out | at most 0.3 mV | 0.00109 mV | 0.00173 mV (ss_cold) | extracted core | met |
-| iq | at most 80 uA | 23.6 uA | (tt only) | extracted core | met |
-| startup | at most 1000 us | 8.91 us | 31.5 us (ss_cold) | extracted core | met |
-| model_agreement | at most 0.2 % | 0.000380 % | 0.000596 % (ss_cold) | model | met |
+| iq | at most 80 uA | 32.7 uA | (tt only) | extracted core | met |
+| startup | at most 1000 us | 13.7 us | 47.5 us (ss_cold) | extracted core | met |
+| model_agreement | at most 0.2 % | 0.000426 % | 0.000504 % (ss_cold) | model | met |
 | rtl_bench | 0 | 0 | (tt only) | logic simulation | met |
 | rtl_reset | 0 | 0 | (tt only) | logic simulation | met |
 | flow_slack_slow | at least 0 ns | 1.08 ns | (tt only) | routed logic | met |
 | flow_slack_fast | at least 0 ns | 0.360 ns | (tt only) | routed logic | met |
 | flow_route | 0 | 0 | (tt only) | routed logic | met |
-| psrr (stretch) | at least 40 dB | 38.3 dB | 34.6 dB (ff_cold) | extracted core | missed |
-| noise (stretch) | at most 80 uVrms | 31.8 uVrms | 37.4 uVrms (ss_hot) | extracted core | met |
-| ea_offset_sigma | at most 0.7 mV | 0.518 mV | (tt only) | extracted core | met |
-| ea_gain | at least 62 dB | 76.2 dB | 63.1 dB (ff_hot) | extracted core | met |
-| bias_ok_low_before_start | at most 0.2 V | 0.0268 V | 0.0476 V (ss_cold) | schematic, no core | met |
-| bias_ok_holds | at least 0.9 | 0.996 | 0.996 (ff_hot) | schematic, no core | met |
-| phase_margin_fb_tap | at least 50 deg | 60.6 deg | 54.4 deg (ff_hot) | extracted core | met |
-| package_phase_margin | at least 50 deg | 71.0 deg | 64.5 deg (ff_hot) | extracted core | met |
+| psrr (stretch) | at least 40 dB | 54.0 dB | 46.1 dB (ss_cold) | extracted core | met |
+| noise (stretch) | at most 80 uVrms | 32.8 uVrms | 38.5 uVrms (ss_hot) | extracted core | met |
+| ea_offset_sigma | at most 0.7 mV | 0.504 mV | (tt only) | extracted core | met |
+| ea_gain | at least 62 dB | 79.1 dB | 72.1 dB (ss_hot) | extracted core | met |
+| bias_ok_low_before_start | at most 0.2 V | 0.0565 V | 0.0903 V (ss_cold) | schematic, no core | met |
+| bias_ok_holds | at least 0.9 | 0.996 | 0.996 (tt) | schematic, no core | met |
+| phase_margin_fb_tap | at least 50 deg | 76.7 deg | 74.3 deg (ff_hot) | extracted core | met |
+| package_phase_margin | at least 50 deg | 83.0 deg | 81.3 deg (ff_hot) | extracted core | met |
 | testbus_load | 15 to 25 mA | 19.6 mA | 16.1 mA and 23.8 mA (ss_hot, ff_cold) | extracted core | met |
-| testbus_load_reg | within 20 mV/A | 2.73 mV/A | 3.59 mV/A (ff_hot) | extracted core | met |
+| testbus_load_reg | within 20 mV/A | 1.86 mV/A | 2.27 mV/A (ss_cold) | extracted core | met |
 | test_tap_ron | at most 5000 Ohm | 725 Ohm | 1519 Ohm (ss_hot) | schematic, no core | met |
 | test_tap_leak | at most 1 nA | 0.000611 nA | 0.183 nA (ff_hot) | schematic, no core | met |
 | test_logic_table | 0 | 0 | 0 | schematic, no core | met |
 | test_logic_levels | 0 | 0 | 0 | schematic, no core | met |
 | test_precharge_level | within 10 mV | 1.61 mV | 3.23 mV (ss_cold) | schematic, no core | met |
-| test_tap_vout | at most 18 mV | 0.202 mV | 0.376 mV (ss_hot) | extracted core | met |
+| test_tap_vout | at most 18 mV | 0.374 mV | 0.568 mV (ss_hot) | extracted core | met |
 | test_read_fb | at most 0.3 mV | 0.121 mV | 0.129 mV (ss_cold) | extracted core | met |
-| test_read_out | at most 0.3 mV | 0.00100 mV | 0.00100 mV (tt) | extracted core | met |
-| test_read_load_reg | within 20 mV/A | 2.54 mV/A | 3.50 mV/A (ff_hot) | extracted core | met |
+| test_read_out | at most 0.3 mV | 0.000847 mV | 0.00151 mV (ss_cold) | extracted core | met |
+| test_read_load_reg | within 20 mV/A | 1.66 mV/A | 2.03 mV/A (ss_cold) | extracted core | met |
 | test_bus_leak | at most 0.3 nA | 0.00239 nA | 0.178 nA (ff_hot) | schematic, no core | met |
 | test_tap_delay | 100 to 300 us | 151 us | 115 us and 197 us (ff_cold, ss_hot) | schematic, no core | met |
-| test_meter_vout | at most 18 mV | 0.202 mV | 0.378 mV (ss_hot) | extracted core | met |
-| test_meter_read | at most 0.3 mV | 0.121 mV | 0.129 mV (ss_cold) | extracted core | met |
+| test_meter_vout | at most 18 mV | 0.374 mV | 0.545 mV (ss_hot) | extracted core | met |
+| test_meter_read | at most 0.3 mV | 0.121 mV | 0.132 mV (ff_cold) | extracted core | met |
 | test_sequence_read | at most 0.3 mV | 0.121 mV | 0.130 mV (ss_cold) | extracted core | met |
-| test_sequence_vout | at most 18 mV | 3.18 mV | 11.1 mV (ff_hot) | extracted core | met |
-| model_total_error | at most 1.5 % | 0.00711 % | 0.0168 % (ff_hot) | model | met |
-| model_agreement_samples | at most 0.2 % | 0.000454 % | (tt only) | model | met |
+| test_sequence_vout | at most 18 mV | 0.948 mV | 8.55 mV (ss_cold) | extracted core | met |
+| startup_peak | at most 1.218 V | 1.206 V | 1.214 V (ff_hot) | extracted core | met |
+| line_regulation | at most 5 mV/V | 0.180 mV/V | 0.236 mV/V (ss_cold) | extracted core | met |
+| line_transient | at most 18 mV | 2.27 mV | 2.41 mV (ss_cold) | extracted core | met |
+| noload_error | at most 1.5 % | 0.232 % | 0.240 % (ss_cold) | extracted core | met |
+| phase_margin_noload | at least 50 deg | 79.1 deg | 77.1 deg (ff_hot) | extracted core | met |
+| undershoot_noload | at most 40 mV | 21.0 mV | 26.0 mV (ss_hot) | extracted core | met |
+| iq_corners | at most 80 uA | 32.7 uA | 40.1 uA (ff_hot) | extracted core | met |
+| psrr_target | at least 45 dB | 54.0 dB | 46.1 dB (ss_cold) | extracted core | met |
+| model_total_error | at most 1.5 % | 0.00559 % | 0.0119 % (ff_hot) | model | met |
+| model_agreement_samples | at most 0.2 % | 0.000518 % | (tt only) | model | met |
 | flow_routed_bench | 0 | 0 | (tt only) | routed logic | met |
 | flow_routed_reset | 0 | 0 | (tt only) | routed logic | met |
 | core_flatness (`signoff/core.toml`) | at most 8 % | 0.191 % | 6.50 % (ff_hot) | drawn core, extracted | met |

@@ -33,7 +33,7 @@ The regulator holds VOUT from no load to 50 mA. The pass device is 12 mm at 0.25
 
 A supply monitor holds the regulator off until VIN passes about 1.5 V. It weighs VIN over 2.5 against VREF, so it needs the reference to be present before VIN rises. While VIN is below it, bias_ok stays low, the test logic is held off, and the gain stage's output is held at ground, so the pass is off. Over 30 mismatch samples at tt, ss_cold and ff_hot it switches between 1.487 and 1.517 V, with a sigma of 6.4 mV, and a falling VIN turns the output off at the same level. Because of this, VOUT leaves its 1.5 % band at VIN of about 1.5 V at 50 mA rather than at the pass device's own dropout (dropout_v in the line bench). When the monitor releases, the pass charges the output capacitor at 130 to 170 mA for some 40 us. The supply's source impedance must stay under 0.2 Ohm during that time: with 1 Ohm the in-rush pulls VIN back under the monitor's threshold and bias_ok toggles until the capacitor is charged (a scratch start-up deck at the five corners, commit f0ab9f0).
 
-The stability rows hold with the capacitor straight on the pin and again behind 2 nH and 50 mOhm of bond and trace, with 0, 200 pF or 2 nF of capacitance on the die side (row package_phase_margin). Every unity-gain crossing up to 100 MHz is judged, and in every case the only one is the loop's own, between 9 and 270 kHz.
+The stability rows hold with the capacitor straight on the pin and again behind 2 nH and 50 mOhm of bond and trace, with 0, 200 pF or 2 nF of capacitance on the die side (row package_phase_margin). Every unity-gain crossing up to 100 MHz is judged, and in every case the only one is the loop's own, between 25 and 555 kHz (sign-off run on commit f6673d2).
 
 ## Test mode
 
@@ -46,7 +46,7 @@ The stability rows hold with the capacitor straight on the pin and again behind 
 
 Every output of the test logic is held at 0 while bias_ok is low. The feedback tap reaches the bus through 200 kOhm, so the bus capacitance stays out of the loop. Code 11 never joins vfb to vout. The internal load draws 15 to 25 mA from VOUT into vss_load.
 
-Closing the feedback tap onto a bus at 0 V would move VOUT by about 250 mV for some 2 ms (bench `function` at tt on an earlier build without the precharge, schematic). When code 10 is selected, the bus is therefore first driven to about 0.6 V, and the tap closes only 115 to 197 us later over the five corners (row test_tap_delay, sign-off run on commit 3c5a490) and 113 to 259 us at the process crossings (`make crossings`, commit 472993e), when a delay in the test block has run out. Leaving code 10 resets the delay at once, so a glitch through code 10 closes nothing. Because the selection waits for bias_ok, a tester that holds tm_fb high through power-up is served in the same way, and VOUT has settled before the tap closes.
+Closing the feedback tap onto a bus at 0 V would move VOUT by about 250 mV for some 2 ms (bench `function` at tt on an earlier build without the precharge, schematic). When code 10 is selected, the bus is therefore first driven to about 0.6 V, and the tap closes only 115 to 197 us later over the five corners (row test_tap_delay, sign-off run on commit f6673d2) and 113 to 259 us at the process crossings (`make crossings`, commit 6eae691), when a delay in the test block has run out. Leaving code 10 resets the delay at once, so a glitch through code 10 closes nothing. Because the selection waits for bias_ok, which now also waits for the supply monitor, a tester that holds tm_fb high through power-up is served in the same way, and VOUT has settled before the tap closes.
 
 The tester loads VOUT with 1 mA (1.2 kOhm) throughout, and its meter reaches ATB through a relay. The sequence is:
 
@@ -60,53 +60,61 @@ A reading taken before the feedback tap has closed returns the precharge level, 
 ## Electrical characteristics
 
 <!-- electrical table: written by doc/write_tables.py from the sign-off run; do not edit by hand -->
-Figures from `signoff run signoff/ldo.toml` on commit 3c5a490 (signoff 1.6c, verdict PASS) and `signoff run signoff/core.toml` (verdict PASS). Minimum and maximum are taken over tt, ss_cold, ss_hot, ff_cold, ff_hot and the mismatch samples, and typical is tt without mismatch.
+Figures from `signoff run signoff/ldo.toml` on commit f6673d2 (signoff 1.6c, verdict PASS) and `signoff run signoff/core.toml` (verdict PASS). Minimum and maximum are taken over tt, ss_cold, ss_hot, ff_cold, ff_hot and the mismatch samples, and typical is tt without mismatch.
 
 | parameter | min | typ | max | unit | limit | source | status |
 |---|---|---|---|---|---|---|---|
-| function_typ | 0.0467 | 0.0467 | 0.0467 | % | at most 1.5 | extracted core | met |
-| function | 0.0155 | 0.0467 | 0.111 | % | at most 1.5 | extracted core | met |
-| total_error | 0.00345 | 0.00742 | 0.240 | % | at most 1.5 | extracted core | met |
-| load_reg | 1.58 | 1.69 | 2.10 | mV/A | within 20 | extracted core | met |
-| phase_margin | 63.7 | 70.2 | 73.2 | deg | at least 50 | extracted core | met |
-| undershoot | 21.6 | 25.6 | 28.1 | mV | at most 40 | extracted core | met |
+| function_typ | 0.0258 | 0.0258 | 0.0258 | % | at most 1.5 | extracted core | met |
+| function | 0.0134 | 0.0258 | 0.0770 | % | at most 1.5 | extracted core | met |
+| total_error | 0.00578 | 0.00584 | 0.240 | % | at most 1.5 | extracted core | met |
+| load_reg | 1.10 | 1.25 | 1.59 | mV/A | within 20 | extracted core | met |
+| phase_margin | 78.8 | 79.7 | 80.2 | deg | at least 50 | extracted core | met |
+| undershoot | 14.5 | 18.5 | 21.9 | mV | at most 40 | extracted core | met |
 | testbus_fb | 0.0611 | 0.121 | 0.130 | mV | at most 0.3 | extracted core | met |
-| testbus_out | 0.000820 | 0.00107 | 0.00173 | mV | at most 0.3 | extracted core | met |
-| iq | 23.6 | 23.6 | 23.6 | uA | at most 80 | extracted core | met |
-| startup | 0 | 8.91 | 31.5 | us | at most 1000 | extracted core | met |
-| model_agreement | 9.70e-05 | 0.000380 | 0.000596 | % | at most 0.2 | model | met |
+| testbus_out | 0.000810 | 0.00107 | 0.00173 | mV | at most 0.3 | extracted core | met |
+| iq | 32.7 | 32.7 | 32.7 | uA | at most 80 | extracted core | met |
+| startup | 3.50 | 13.7 | 47.5 | us | at most 1000 | extracted core | met |
+| model_agreement | 0.000359 | 0.000426 | 0.000504 | % | at most 0.2 | model | met |
 | rtl_bench | 0 | 0 | 0 |  | 0 | logic simulation | met |
 | rtl_reset | 0 | 0 | 0 |  | 0 | logic simulation | met |
 | flow_slack_slow | 1.08 | 1.08 | 1.08 | ns | at least 0 | routed logic | met |
 | flow_slack_fast | 0.360 | 0.360 | 0.360 | ns | at least 0 | routed logic | met |
 | flow_route | 0 | 0 | 0 |  | 0 | routed logic | met |
-| psrr (stretch) | 34.6 | 38.3 | 40.8 | dB | at least 40 | extracted core | missed |
-| noise (stretch) | 26.4 | 31.8 | 37.4 | uVrms | at most 80 | extracted core | met |
-| ea_offset_sigma | 0.518 | 0.518 | 0.518 | mV | at most 0.7 | extracted core | met |
-| ea_gain | 63.1 | 78.7\* | 79.5 | dB | at least 62 | extracted core | met |
-| bias_ok_low_before_start | 0.00944 | 0.0268 | 0.0476 | V | at most 0.2 | schematic | met |
-| bias_ok_holds | 0.996 | 0.996 | 0.999 |  | at least 0.9 | schematic | met |
-| phase_margin_fb_tap | 54.4 | 60.6 | 63.6 | deg | at least 50 | extracted core | met |
-| package_phase_margin | 64.5 | 71.0 | 74.1 | deg | at least 50 | extracted core | met |
+| psrr (stretch) | 46.1 | 54.0 | 55.9 | dB | at least 40 | extracted core | met |
+| noise (stretch) | 27.3 | 32.8 | 38.5 | uVrms | at most 80 | extracted core | met |
+| ea_offset_sigma | 0.504 | 0.504 | 0.504 | mV | at most 0.7 | extracted core | met |
+| ea_gain | 72.1 | 80.7\* | 82.0 | dB | at least 62 | extracted core | met |
+| bias_ok_low_before_start | 0.0143 | 0.0565 | 0.0903 | V | at most 0.2 | schematic | met |
+| bias_ok_holds | 0.996 | 0.996 | 0.998 |  | at least 0.9 | schematic | met |
+| phase_margin_fb_tap | 74.3 | 76.7 | 78.3 | deg | at least 50 | extracted core | met |
+| package_phase_margin | 81.3 | 83.0 | 84.4 | deg | at least 50 | extracted core | met |
 | testbus_load | 16.1 | 19.6 | 23.8 | mA | 15 to 25 | extracted core | met |
-| testbus_load_reg | 2.38 | 2.73 | 3.59 | mV/A | within 20 | extracted core | met |
+| testbus_load_reg | 1.56 | 1.86 | 2.27 | mV/A | within 20 | extracted core | met |
 | test_tap_ron | 629 | 725 | 1519 | Ohm | at most 5000 | schematic | met |
 | test_tap_leak | 0.000420 | 0.000611 | 0.183 | nA | at most 1 | schematic | met |
 | test_logic_table | 0 | 0 | 0 |  | 0 | schematic | met |
 | test_logic_levels | 0 | 0 | 0 |  | 0 | schematic | met |
 | test_precharge_level | 1.08 | 1.61 | 3.23 | mV | within 10 | schematic | met |
-| test_tap_vout | 0.202 | 0.202 | 0.376 | mV | at most 18 | extracted core | met |
-| test_read_fb | 0.0615 | 0.121 | 0.129 | mV | at most 0.3 | extracted core | met |
-| test_read_out | 0 | 0.00100 | 0.00100 | mV | at most 0.3 | extracted core | met |
-| test_read_load_reg | 2.19 | 2.54 | 3.50 | mV/A | within 20 | extracted core | met |
+| test_tap_vout | 0.266 | 0.374 | 0.568 | mV | at most 18 | extracted core | met |
+| test_read_fb | 0.0616 | 0.121 | 0.129 | mV | at most 0.3 | extracted core | met |
+| test_read_out | 0.000550 | 0.000847 | 0.00151 | mV | at most 0.3 | extracted core | met |
+| test_read_load_reg | 1.36 | 1.66 | 2.03 | mV/A | within 20 | extracted core | met |
 | test_bus_leak | 0.00204 | 0.00239 | 0.178 | nA | at most 0.3 | schematic | met |
 | test_tap_delay | 115 | 151 | 197 | us | 100 to 300 | schematic | met |
-| test_meter_vout | 0.202 | 0.202 | 0.378 | mV | at most 18 | extracted core | met |
-| test_meter_read | 0.0616 | 0.121 | 0.129 | mV | at most 0.3 | extracted core | met |
+| test_meter_vout | 0.282 | 0.374 | 0.545 | mV | at most 18 | extracted core | met |
+| test_meter_read | 0.0616 | 0.121 | 0.132 | mV | at most 0.3 | extracted core | met |
 | test_sequence_read | 0.0616 | 0.121 | 0.130 | mV | at most 0.3 | extracted core | met |
-| test_sequence_vout | 1.46 | 3.18 | 11.1 | mV | at most 18 | extracted core | met |
-| model_total_error | 0.00415 | 0.00711 | 0.0168 | % | at most 1.5 | model | met |
-| model_agreement_samples | 0.000310 | 0.000372\* | 0.000454 | % | at most 0.2 | model | met |
+| test_sequence_vout | 0.948 | 0.948 | 8.55 | mV | at most 18 | extracted core | met |
+| startup_peak | 1.201 | 1.206 | 1.214 | V | at most 1.218 | extracted core | met |
+| line_regulation | 0.164 | 0.180 | 0.236 | mV/V | at most 5 | extracted core | met |
+| line_transient | 2.05 | 2.27 | 2.41 | mV | at most 18 | extracted core | met |
+| noload_error | 0.00578 | 0.00653 | 0.240 | % | at most 1.5 | extracted core | met |
+| phase_margin_noload | 77.1 | 79.1 | 79.8 | deg | at least 50 | extracted core | met |
+| undershoot_noload | 16.4 | 21.0 | 26.0 | mV | at most 40 | extracted core | met |
+| iq_corners | 28.7 | 32.7 | 40.1 | uA | at most 80 | extracted core | met |
+| psrr_target | 46.1 | 54.0 | 55.9 | dB | at least 45 | extracted core | met |
+| model_total_error | 0.00315 | 0.00559 | 0.0119 | % | at most 1.5 | model | met |
+| model_agreement_samples | 0.000371 | 0.000434\* | 0.000518 | % | at most 0.2 | model | met |
 | flow_routed_bench | 0 | 0 | 0 |  | 0 | routed logic | met |
 | flow_routed_reset | 0 | 0 | 0 |  | 0 | routed logic | met |
 | core_flatness | 0.191 | 0.191 | 6.50 | % | at most 8 | extracted core | met |
@@ -134,23 +142,23 @@ Every curve comes from `make datasheet`, which runs `sweeps/datasheet.toml` at t
 
 VOUT is twice the voltage at vfb, scaled by the divider's ratio error. The pair's offset and the gain stage's finite gain move vfb away from VREF, the load drop follows from the pass device's transconductance and the loop gain between 1 and 50 mA, and the test block's leakage into vfb adds a small term through the upper leg. The model (`model/ldo_model.py`) writes these terms out, and its command bench takes each one from block simulations of the extracted core, the gain stage, the buffer and the pass device at the corner and sample it is given. It then runs the whole regulator's DC sweep at the same corner and sample and prints the difference. The table above gives that agreement at every corner (row model_agreement) and over the 20 mismatch samples at tt (row model_agreement_samples), together with the model's own total error (row model_total_error).
 
-The two random terms are the gain stage's offset and the divider's ratio. `make montecarlo` draws both from 200 mismatch samples of the block decks at tt, takes the rest of the budget from the nominal tt sample, and sets the model's error distribution beside the 20 transistor samples of the model bench. Its run on commit b83e341 took 4.4 minutes on 2 cores and exited with 0.
+The two random terms are the gain stage's offset and the divider's ratio. `make montecarlo` draws both from 200 mismatch samples of the block decks at tt, takes the rest of the budget from the nominal tt sample, and sets the model's error distribution beside the 20 transistor samples of the model bench. Its run on commit ed6bdb7 took 7.2 minutes on 2 cores and exited with 0.
 
 | figure | model, 200 samples | transistors, 20 samples |
 |---|---|---|
-| offset sigma | 0.512 mV | |
-| ratio error sigma | 0.0576 % | |
-| mean error | 0.0022 % | -0.032 % |
-| sigma | 0.103 % | 0.114 % |
-| mean plus 4 sigma | 0.415 % | 0.486 % |
-| worst sample | 0.253 % | 0.229 % |
+| offset sigma | 0.514 mV | |
+| ratio error sigma | 0.0526 % | |
+| mean error | 0.0050 % | -0.038 % |
+| sigma | 0.107 % | 0.099 % |
+| mean plus 4 sigma | 0.433 % | 0.434 % |
+| worst sample | 0.337 % | 0.232 % |
 | samples over 1.5 % | 0 | 0 |
 
-The 4-sigma error stands at 0.415 % against the specification's 1.5 %. The record covers tt alone. At the other four corners the model bench's nominal error is at most 0.017 % (ff_hot), and row ea_offset_sigma holds the offset's sigma over 20 samples at each corner.
+The 4-sigma error stands at 0.433 % against the specification's 1.5 %. The record covers tt alone. At the other four corners the model bench's nominal error is at most 0.012 % (ff_hot, sign-off run on commit f6673d2), and row ea_offset_sigma holds the offset's sigma over 20 samples at each corner.
 
 ![The model's error distribution beside the transistor samples](curves/montecarlo.png)
 
-The noise budget adds the gain stage's input-referred noise density with both inputs held, and the thermal noise of the divider and of the reference's 10 kOhm source, shapes their sum by the closed loop and integrates it from 10 Hz to 100 kHz. At tt and 50 mA the model gives 31.79 uVrms, against 31.76 uVrms from the bench `noise` on the whole regulator (both from the sign-off run on commit 3c5a490).
+The noise budget adds the gain stage's input-referred noise density with both inputs held, and the thermal noise of the divider and of the reference's 10 kOhm source, shapes their sum by the closed loop and integrates it from 10 Hz to 100 kHz. At tt and 50 mA the model gives 32.81 uVrms, against 32.76 uVrms from the bench `noise` on the whole regulator (both from the sign-off run on commit f6673d2).
 
 ## Layout
 
