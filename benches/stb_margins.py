@@ -187,8 +187,8 @@ def main():
                 raise ValueError(f"case {index}: {name} column is {flag}, not 0 or 1")
         result = margins(freq, gain)
         if tap == 1.0:
-            if light == 1.0:
-                raise ValueError(f"case {index}: a feedback-tap case is not a light case")
+            if load == 0 or light == 1.0:
+                raise ValueError(f"case {index}: a feedback-tap case needs a load from iload_lo up")
             tap_cases.append((load, esr, result))
             label = "feedback tap on, "
         elif light == 1.0:

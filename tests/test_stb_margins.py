@@ -219,6 +219,18 @@ def test_tap_margin_is_the_least_in_either_order(tmp_path, monkeypatch, capsys):
         assert float(figures["pm_deg"]) > 85
 
 
+@pytest.mark.parametrize("load, light", [(0.0, 0), (50e-3, 1)])
+def test_tap_case_without_a_load_fails(tmp_path, monkeypatch, load, light):
+    write_light_cases(tmp_path)
+    for index in LOADED:
+        write_case(tmp_path, index, two_pole(1000, 100, 1e7), 1e-3 * (index + 1), 0.01)
+    write_tap_cases(tmp_path)
+    write_case(tmp_path, 19, two_pole(1000, 100, 2e5), load, 0.01, tap=1, light=light)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError):
+        stb_margins.main()
+
+
 def test_missing_tap_cases_fail(tmp_path, monkeypatch):
     write_light_cases(tmp_path)
     for index in LOADED:
