@@ -44,7 +44,7 @@ The pins, the test modes with the tester's sequence, the operating conditions, t
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a fresh clone of commit f6673d2, which ran `signoff run` on `signoff/core.toml` and then on `signoff/ldo.toml`. The commits after it change only documents, device comments and the generated tables. In every bench that holds the core (input pair, divider and Cff), the core is the drawn one, extracted by Magic with its wiring capacitance, and every other block is simulated from its schematic; the column netlist says which. The rows of the benches `bias` and `testblk` hold no core. The model rows come from the model's command bench, the logic rows from Icarus simulations of the RTL and of the routed netlist. The typical corner is tt (1.8 V, 27 C). The worst case is taken over tt, ss_cold, ss_hot, ff_cold and ff_hot, and over the 20 mismatch samples where the row has them. For such rows the tt column gives the worst tt sample. The verdict was SIGNOFF PASS for the core and SIGNOFF PASS for the regulator, with all four planted faults caught (the core's pair finger moved to its row end, the precharge gate wired to vss, the mirror's degeneration unit started at vin, and fb_sel without its tm_out term).
+Every figure below comes from one run of `.ci/run` on a fresh clone of commit f6673d2, which ran `signoff run` on `signoff/core.toml` and then on `signoff/ldo.toml`. The commits after it change documents, device comments, the generated tables, the digits the table writer prints and one input check of the stability script. In every bench that holds the core (input pair, divider and Cff), the core is the drawn one, extracted by Magic with its wiring capacitance, and every other block is simulated from its schematic; the column netlist says which. The rows of the benches `bias` and `testblk` hold no core. The model rows come from the model's command bench, the logic rows from Icarus simulations of the RTL and of the routed netlist. The typical corner is tt (1.8 V, 27 C). The worst case is taken over tt, ss_cold, ss_hot, ff_cold and ff_hot, and over the 20 mismatch samples where the row has them. For such rows the tt column gives the worst tt sample. The verdict was SIGNOFF PASS for the core and SIGNOFF PASS for the regulator, with all four planted faults caught (the core's pair finger moved to its row end, the precharge gate wired to vss, the mirror's degeneration unit started at vin, and fb_sel without its tm_out term).
 
 <!-- results table: written by doc/write_tables.py from the sign-off run; do not edit by hand -->
 | row | limit | tt | worst case | netlist | status |
