@@ -260,6 +260,12 @@ The line bench checked that bias_ok was still high where VOUT leaves its band on
 
 Fix: the bench keeps its bias check at the top of the sweep and prints bias_ok at the dropout point as a share of VIN (dropout_bias_ok_frac), failing only where that reading is missing. At that crossing it printed 0.73, which is the 1.087 V over 1.4875 V read from the failed run's log, and 0.96 to 0.99 at the other seven (commit 02f55fc).
 
+## The model's bisection ran out of resolution
+
+In the sign-off run on commit f0ab9f0 the model bench failed at tt sample 10, and under the planted model fault at ss_cold, with "pass current does not reach 1 mA within the ea_out range". The block deck finds each load end by 16 steps of bisection on its loop level, which left 20 uV of level. With the gate floor the replica carries only some 2.5 of the transconductor's 10 uA at 1 mA, so 20 uV of level moved the pass current by up to 0.2 %, over the deck's 0.1 % check.
+
+Fix: 20 steps (1.2 uV). The check is unchanged. The model rows then held at all 40 samples at tt and ss_cold (`signoff sim signoff/ldo.toml model --corner tt,ss_cold --samples 20`) and in the CI runs on f6673d2 and 73b2251.
+
 ## The tester's sequence without its load
 
 With the light-load fixes, `testseq` holds without its 1 mA load: seq_dev_mv 0.5 to 9.3 mV and seq_read_mv at most 0.13 mV at the five corners. The bench `function` does not: after the 50 mA load is released nothing but the divider pulls VOUT down, so it stays 15 to 19 mV high for milliseconds, vout_err_pct reads 1.58 % at ss_hot and load_reg_read_mv_per_a reads 477 to 1110 mV/A (copies of the two benches without their load, `signoff sim` at the five corners, commit c15da65). The sequence keeps its 1 mA load until VOUT is pulled down after a release.
