@@ -23,7 +23,7 @@ xea vin_ea 0 ibn_gate bias_hold track tail dref dfb ea_out ldo_ea
 
 * LOAD
 * The buffer and pass device load ea_out, with the pass drain held at the nominal output.
-xbuf vin 0 ea_out gate track drain bias_hold ibn_rev ldo_buf
+xbuf vin 0 ea_out gate track drain bias_hold ibn_rev rev ldo_buf
 xpass vin gate drain ldo_pass
 vdrain drain 0 1.2
 

@@ -2,7 +2,7 @@ headroom chain: buffer and pass with vout held at 1.2 V
 vin vin 0 {vdd}
 vea ea_out 0 0.5
 vo vout 0 1.2
-xbuf vin 0 ea_out gate track vout 0 ibn_rev ldo_buf
+xbuf vin 0 ea_out gate track vout 0 ibn_rev rev ldo_buf
 * the bias block's unit current into the reverse comparator
 irev ibn_rev 0 1u
 * the gain stage's tracking-zero diode on the load copy

@@ -5,9 +5,9 @@
 xbias vin vssq vref ibn_ea ibp_load bias_ok hold ibn_rev ibn_catch ldo_bias
 xcore vdiv vssq vref vfb tail dref dfb ldo_core
 xea vin vssq ibn_ea hold track tail dref dfb ea_out ldo_ea
-xbuf vin vssq ea_out gate track vpass hold ibn_rev ldo_buf
+xbuf vin vssq ea_out gate track vpass hold ibn_rev rev ldo_buf
 xpass vin_pass gate vpass ldo_pass
-xcatch vin vssq ea_out vpass hold ibn_catch ldo_catch
+xcatch vin vssq ea_out vpass hold rev ibn_catch ldo_catch
 xctrl vin vssq tm_fb tm_out tm_load bias_ok fb_done fb_sel fb_tap out_tap pre_tap load_on ldo_test_ctrl
 xtest vin vssq vload_gnd vtap vload vfb atb tm_fb tm_out tm_load fb_sel fb_done fb_tap out_tap pre_tap load_on ibp_load ldo_test
 
