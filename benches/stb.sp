@@ -28,10 +28,11 @@ cout vcap 0 {cout}
 iload vout 0 {iload_lo}
 
 * CASE VALUES FROM THE CORNER
-* loads 0, a tenth of iload_lo, iload_lo, 0.1 iload_hi, 0.4 iload_hi, iload_hi; ESR esr_lo, esr_hi / 4, esr_hi
-* cases 0 to 5 are the light loads below iload_lo; cases 18 and 19 have the feedback tap on into
+* loads 0, 0.1 and 0.3 iload_lo, iload_lo, 0.1 iload_hi, 0.4 iload_hi, iload_hi; ESR esr_lo, esr_hi / 4, esr_hi
+* cases 0 to 8 are the light loads below iload_lo; cases 21 and 22 have the feedback tap on into
 * 100 pF, at iload_lo and iload_hi
 .csparam load0={0.1*iload_lo}
+.csparam loadmid={0.3*iload_lo}
 .csparam load1={iload_lo}
 .csparam load2={0.1*iload_hi}
 .csparam load3={0.4*iload_hi}
@@ -47,29 +48,30 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-let caseload = vector(20)
-let caseesr = vector(20)
-let casetap = vector(20)*0
-let caselight = vector(20)*0
-let loads = vector(6)
+let caseload = vector(23)
+let caseesr = vector(23)
+let casetap = vector(23)*0
+let caselight = vector(23)*0
+let loads = vector(7)
 let esrs = vector(3)
 let loads[0] = 0
 let loads[1] = load0
-let loads[2] = load1
-let loads[3] = load2
-let loads[4] = load3
-let loads[5] = load4
+let loads[2] = loadmid
+let loads[3] = load1
+let loads[4] = load2
+let loads[5] = load3
+let loads[6] = load4
 let esrs[0] = esr1
 let esrs[1] = esr2
 let esrs[2] = esr3
 let k = 0
 let li = 0
-while li < 6
+while li < 7
   let ei = 0
   while ei < 3
     let caseload[k] = loads[li]
     let caseesr[k] = esrs[ei]
-    if li < 2
+    if li < 3
       let caselight[k] = 1
     end
     let k = k + 1
@@ -77,19 +79,19 @@ while li < 6
   end
   let li = li + 1
 end
-let caseload[18] = load1
-let caseesr[18] = esr1
-let casetap[18] = 1
-let caseload[19] = load4
-let caseesr[19] = esr1
-let casetap[19] = 1
+let caseload[21] = load1
+let caseesr[21] = esr1
+let casetap[21] = 1
+let caseload[22] = load4
+let caseesr[22] = esr1
+let casetap[22] = 1
 let ncase = 0
 let iset = 0
 let rset = 0
 let lset = 0
 
 let tset = 0
-while ncase < 20
+while ncase < 23
   let iset = caseload[ncase]
   let rset = caseesr[ncase]
   let tset = casetap[ncase]

@@ -8,8 +8,8 @@ import sys
 
 import numpy as np
 
-# six light cases below iload_lo, twelve over load and ESR, two with the feedback tap on
-CASES = 20
+# nine light cases below iload_lo, twelve over load and ESR, two with the feedback tap on
+CASES = 23
 
 
 def read_table(path):
@@ -203,7 +203,7 @@ def main():
     if not light_cases:
         raise ValueError("no light case")
     figures = summarise(cases, tap_cases, light_cases)
-    figures.update(least_below_crossover([case[2] for case in cases]))
+    figures.update(least_below_crossover([case[2] for case in cases + light_cases + tap_cases]))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

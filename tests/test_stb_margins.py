@@ -145,14 +145,15 @@ def write_case(folder, index, gain, load, esr, tap=0, light=0):
     write_injections(folder, "stb", index, FREQ, gain, {"load": load, "esr": esr, "tap": tap, "light": light})
 
 
-# cases 0 to 5 light, 6 to 17 from iload_lo up, 18 and 19 with the feedback tap on
-LIGHT = range(6)
-LOADED = range(6, 18)
+# cases 0 to 8 light, 9 to 20 from iload_lo up, 21 and 22 with the feedback tap on
+LIGHT = range(9)
+LOADED = range(9, 21)
+LIGHT_LOADS = (0.0, 1e-4, 3e-4)
 
 
 def write_light_cases(folder, gain=None):
     for index in LIGHT:
-        load = 0.0 if index < 3 else 1e-4
+        load = LIGHT_LOADS[index // 3]
         write_case(folder, index, two_pole(1000, 100, 1e7) if gain is None else gain, load, 0.01, light=1)
 
 
@@ -201,13 +202,13 @@ TAP_FC = math.sqrt((-4e10 + math.sqrt(16e20 + 16e20)) / 2)
 TAP_PM = 180 - math.degrees(math.atan(TAP_FC / 100)) - math.degrees(math.atan(TAP_FC / 2e5))
 
 
-def write_tap_cases(folder, order=(18, 19)):
+def write_tap_cases(folder, order=(21, 22)):
     write_case(folder, order[0], two_pole(1000, 100, 1e6), 1e-3, 0.01, tap=1)
     write_case(folder, order[1], two_pole(1000, 100, 2e5), 50e-3, 0.01, tap=1)
 
 
 def test_tap_margin_is_the_least_in_either_order(tmp_path, monkeypatch, capsys):
-    for order in ((18, 19), (19, 18)):
+    for order in ((21, 22), (22, 21)):
         write_light_cases(tmp_path)
         for index in LOADED:
             write_case(tmp_path, index, two_pole(1000, 100, 1e7), 1e-3 * (index + 1), 0.01)
@@ -225,7 +226,7 @@ def test_tap_case_without_a_load_fails(tmp_path, monkeypatch, load, light):
     for index in LOADED:
         write_case(tmp_path, index, two_pole(1000, 100, 1e7), 1e-3 * (index + 1), 0.01)
     write_tap_cases(tmp_path)
-    write_case(tmp_path, 19, two_pole(1000, 100, 2e5), load, 0.01, tap=1, light=light)
+    write_case(tmp_path, 22, two_pole(1000, 100, 2e5), load, 0.01, tap=1, light=light)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(ValueError):
         stb_margins.main()
@@ -244,7 +245,7 @@ def test_garbled_tap_column_fails(tmp_path, monkeypatch):
     for index in LOADED:
         write_case(tmp_path, index, two_pole(1000, 100, 1e7), 1e-3 * (index + 1), 0.01)
     write_tap_cases(tmp_path)
-    write_case(tmp_path, 19, two_pole(1000, 100, 2e5), 50e-3, 0.01, tap=0.5)
+    write_case(tmp_path, 22, two_pole(1000, 100, 2e5), 50e-3, 0.01, tap=0.5)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(ValueError):
         stb_margins.main()
@@ -320,12 +321,17 @@ def test_garbled_gain_fails():
         stb_margins.margins(FREQ[:-1], gain)
 
 
-def test_main_prints_the_least_phase_of_the_loaded_cases(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("dip_case", [LOADED[0], 7, 21])
+def test_main_prints_the_least_phase_over_every_case(tmp_path, monkeypatch, capsys, dip_case):
     write_light_cases(tmp_path)
     for index in LOADED:
-        gain = dip_gain(1e5) if index == 9 else two_pole(1000, 100, 1e6)
-        write_case(tmp_path, index, gain, 1e-3 * index, 0.01)
+        write_case(tmp_path, index, two_pole(1000, 100, 1e6), 1e-3 * index, 0.01)
     write_tap_cases(tmp_path)
+    # the dip sits in a loaded, a light or a feedback-tap case
+    light = 1 if dip_case in LIGHT else 0
+    tap = 1 if dip_case >= 21 else 0
+    load = 3e-4 if light else 1e-3
+    write_case(tmp_path, dip_case, dip_gain(1e5), load, 0.01, tap=tap, light=light)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert stb_margins.main() == 0
     out = capsys.readouterr().out
@@ -334,7 +340,7 @@ def test_main_prints_the_least_phase_of_the_loaded_cases(tmp_path, monkeypatch, 
     margin = 180 + dip_phase(fine)
     assert float(figures["phase_low_min_deg"]) == pytest.approx(margin.min(), abs=0.1)
     assert float(figures["phase_low_min_hz"]) == pytest.approx(fine[np.argmin(margin)], rel=0.02)
-    case = next(line for line in out.splitlines() if line.startswith("case 9:"))
+    case = next(line for line in out.splitlines() if line.startswith(f"case {dip_case}:"))
     assert f"phase low {margin.min():.1f} deg" in case
 
 
