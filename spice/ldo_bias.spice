@@ -55,18 +55,19 @@ xccmp compare vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xsupply_upper1 vin supply_upper1 vss sky130_fd_pr__res_high_po_0p35 l=400
 xsupply_upper2 supply_upper1 supply_upper2 vss sky130_fd_pr__res_high_po_0p35 l=400
 xsupply_upper3 supply_upper2 supply_sense vss sky130_fd_pr__res_high_po_0p35 l=400
-xsupply_lower1 supply_sense supply_lower1 vss sky130_fd_pr__res_high_po_0p35 l=400
-xsupply_lower2 supply_lower1 vss vss sky130_fd_pr__res_high_po_0p35 l=400
+xsupply_lower1 supply_sense supply_lower1 vss sky130_fd_pr__res_high_po_0p35 l=405
+xsupply_lower2 supply_lower1 supply_lower2 vss sky130_fd_pr__res_high_po_0p35 l=405
+* Level hysteresis: a third of a unit under the divider, shorted while hold is high, lifts the ratio once
+* bias_ok is up, so VIN must fall to about 1.375 V before bias_ok drops.
+xsupply_lower3 supply_lower2 vss vss sky130_fd_pr__res_high_po_0p35 l=125
+* a few kOhm on, against some 120 kOhm beside it
+xsupply_short supply_lower2 hold vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * vref through 4 MOhm and 9.8 pF, some 40 us
 xsupply_filter1 vref supply_filter1 vss sky130_fd_pr__res_high_po_0p35 l=1000
 xsupply_filter2 supply_filter1 supply_filter2 vss sky130_fd_pr__res_high_po_0p35 l=1000
 xsupply_filter3 supply_filter2 supply_filter3 vss sky130_fd_pr__res_high_po_0p35 l=1000
 xsupply_filter4 supply_filter3 supply_reference vss sky130_fd_pr__res_high_po_0p35 l=1000
 xsupply_filter_cap supply_reference vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-* Hysteresis in time only: each edge of hold kicks the filtered reference by some 40 mV against the
-* change, which decays over the filter's 40 us. A level hysteresis latch made ngspice's operating point
-* fail its dynamic gmin stepping at ss_hot.
-xsupply_kick hold supply_reference sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * one core unit for the tail; 20/4 pair for some 6 mV of threshold sigma at VIN
 xsupply_tail supply_source pgate vin vin sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsupply_ref supply_mirror supply_reference supply_source supply_source sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
