@@ -1,5 +1,4 @@
 supply monitor: bias_ok thresholds on a slow VIN ramp down and up, bias block alone
-.include benches/nodeset.inc
 
 * SUPPLY
 * from vdd down to 1.2 V and up to 1.98 V at 1 mV/us or less, then back to vdd

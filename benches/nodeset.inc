@@ -1,1 +1,0 @@
-* OPERATING POINT
