@@ -49,18 +49,20 @@ xmclear compare kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 
 xccmp compare vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * SUPPLY MONITOR
-* VIN over 2.5 is weighed against vref, so bias_ok and the pass wait for VIN to pass 1.5 V. Below that the
-* gain stage has too little headroom: on a 2 ms ramp it let VOUT follow VIN to 1.229 V at ff_cold before
-* it could pull ea_out down.
+* VIN over about 2.48 is weighed against vref, so bias_ok and the pass wait for VIN to pass 1.49 V. Below
+* that the gain stage has too little headroom: on a 2 ms ramp it let VOUT follow VIN to 1.229 V at ff_cold
+* before it could pull ea_out down. The lower strips are 405 rather than 400 so that the rising threshold's
+* mismatch spread stays below 1.52 V.
 xsupply_upper1 vin supply_upper1 vss sky130_fd_pr__res_high_po_0p35 l=400
 xsupply_upper2 supply_upper1 supply_upper2 vss sky130_fd_pr__res_high_po_0p35 l=400
 xsupply_upper3 supply_upper2 supply_sense vss sky130_fd_pr__res_high_po_0p35 l=400
 xsupply_lower1 supply_sense supply_lower1 vss sky130_fd_pr__res_high_po_0p35 l=405
 xsupply_lower2 supply_lower1 supply_lower2 vss sky130_fd_pr__res_high_po_0p35 l=405
 * Level hysteresis: a third of a unit under the divider, shorted while hold is high, lifts the ratio once
-* bias_ok is up, so VIN must fall to about 1.375 V before bias_ok drops.
+* bias_ok is up, so VIN must fall to about 1.37 V before bias_ok drops. That leaves some 120 mV for
+* the restart's in-rush through the supply's resistance.
 xsupply_lower3 supply_lower2 vss vss sky130_fd_pr__res_high_po_0p35 l=125
-* a few kOhm on, against some 120 kOhm beside it
+* about 1 kOhm on, against some 115 kOhm beside it
 xsupply_short supply_lower2 hold vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * vref through 4 MOhm and 9.8 pF, some 40 us
 xsupply_filter1 vref supply_filter1 vss sky130_fd_pr__res_high_po_0p35 l=1000
