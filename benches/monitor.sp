@@ -58,18 +58,20 @@ if rises <> 1
   quit 1
 end
 let margin = ok - 0.5*supply
-let fall_v = -1
-let rise_v = -1
-meas tran fall_v find supply when margin=0 fall=1
-meas tran rise_v find supply when margin=0 rise=1
-if fall_v < 0
+let vin_at_fall = -1
+let vin_at_rise = -1
+meas tran vin_at_fall find supply when margin=0 fall=1
+meas tran vin_at_rise find supply when margin=0 rise=1
+if vin_at_fall < 0
   echo "monitor: no falling threshold"
   quit 1
 end
-if rise_v < 0
+if vin_at_rise < 0
   echo "monitor: no rising threshold"
   quit 1
 end
+let fall_v = vin_at_fall
+let rise_v = vin_at_rise
 let time_fall = -1
 let time_rise = -1
 meas tran time_fall when margin=0 fall=1
