@@ -287,3 +287,33 @@ The stretch row psrr read 34.6 dB at ff_cold with the 0.15 um pass. With the 0.2
 - Inside a `let`, `>` and `<` redirect the output to a file. Comparisons there are written with `gt`, `lt`, `ge` and `le`.
 - A `meas` result keeps seven significant digits, so a small difference of two large readings is measured on a vector of the difference.
 - The gain-stage bench and the model's block decks first named the bias block's new hold output `hold`, the name of their own 1 GOhm filter node, which tied the stage's hold device to the filtered ea_out and railed ea_out at 1.8 V. The decks name it bias_hold.
+
+## Level hysteresis in the supply monitor
+
+The monitor now has a level hysteresis in place of the timed kick. The divider's lower leg ends in a third of a unit (res_high_po_0p35, l = 125, some 115 kOhm) that a 2/0.5 nfet shorts while hold is high. While bias_ok is low the divider gives VIN over about 2.48, so bias_ok rises at about 1.49 V. Once it is high the short opens, the ratio rises to about 0.438, and VIN must fall to about 1.37 V before bias_ok drops. The vref filter stays, and bias_ok and hold keep their meaning. The 120 mV between the thresholds is what a restart's in-rush may take out of VIN through the supply's resistance: at tt the pass charges the output at 134 mA, which drops 67 mV across 0.5 Ohm.
+
+The thresholds are judged on the bias block alone (bench `monitor`), on a ramp from vdd down to 1.2 V, up to 1.98 V and back, at 1 mV/us or less, with 20 mismatch samples at each corner. The sag and the brown-out run on the whole regulator (bench `brownout`), each from its operating point at 1.62 V, at 0.05, 0.5 and 1 Ohm of supply with 24 Ohm and 1.2 kOhm of load. bias_ok counts as high above half of VIN, and the bench counts its edges from the waveform.
+
+| row | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| monitor_rise (V) | 1.473 to 1.505 | 1.474 to 1.507 | 1.472 to 1.503 | 1.474 to 1.506 | 1.471 to 1.503 |
+| monitor_fall (V) | 1.356 to 1.386 | 1.356 to 1.386 | 1.356 to 1.385 | 1.357 to 1.387 | 1.356 to 1.386 |
+| monitor_hysteresis (V) | 0.116 to 0.119 | 0.118 to 0.120 | 0.116 to 0.119 | 0.115 to 0.120 | 0.113 to 0.118 |
+
+These are the ranges over the 20 samples (`signoff sim signoff/ldo.toml monitor --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`, commit 650900c). The sag gives no edge and the brown-out one fall and one rise at every corner, supply and load, 1 Ohm included (bench `brownout` at the five corners, commit cdceccb).
+
+With the lower falling threshold the line bench's dropout point belongs to the pass again: VOUT leaves its band at VIN of 1.462 V (tt) to 1.492 V (ff_cold) at 50 mA, with bias_ok at 0.995 of VIN there (commit cdceccb). The 2 ms start-up peak at ff_hot stays at 1.2141 V. The tester's sequence moves VOUT by 10.26 mV at ss_cold, against 9.89 mV without the hysteresis (commits cdceccb and ac7a103).
+
+The operating point needed no help this time. The dc bench at the five corners with 20 samples each and the model bench at the five corners (20 samples each) converged with every row met (commit 0374170), and the dc deck at ss_hot ran dynamic gmin stepping 62 times both with and without the hysteresis (commits ac7a103 and 0374170, `--samples 0`). At the operating point of every bench VIN is at least 1.6 V, above the rising threshold whichever state the short is in, so the latch has one solution there. Its two states meet only in transients and in the line bench's dropout sweep, which comes down from 1.98 V. We did not reproduce the failure of the first level hysteresis, whose surroundings have changed since. No shared nodeset include was added, because nothing needed it and a `.nodeset` names nodes by a hierarchy that differs between the decks (xdut.xreg.xbias, xdut, xbias), while ngspice only warns about a nodeset on a missing node. Should a later change break the operating point, a nodeset of hold at 0 V and bias_ok at VIN in each deck's own hierarchy is the first thing to try.
+
+## The rising threshold's spread reached 1.518 V
+
+With all lower strips at l = 400 and the shorted piece at l = 130 the monitor rose at 1.4998 V and fell at 1.375 V at tt, but over 20 samples the rising threshold reached 1.5178 V at ss_cold against the limit of 1.52 V, with a sigma of 9 mV (`signoff sim signoff/ldo.toml monitor --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 20 -j 2` on the working tree over ac7a103).
+
+Fix: the two lower strips at l = 405 and the shorted piece at l = 125, which move both thresholds down by about 10 mV. The rise now reaches at most 1.507 V and the fall lies at 1.356 to 1.387 V.
+
+## A false restart in the brown-out bench
+
+The first brown-out bench used the trapezoidal rule with a 5 us step and counted two falls and two rises at tt with 0.5 Ohm and 24 Ohm. Between time points VIN rang by some 4 mV after the restart, and bias_ok dropped for less than one step while VIN stood at 1.43 to 1.48 V, far above the falling threshold. The same case with a 0.2 us step showed one clean rise (scratch copies of the bench, `signoff sim` at tt, commit 0374170).
+
+Fix: Gear integration and a 1 us step in the bench. It now takes about 80 s at a corner.
