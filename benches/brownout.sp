@@ -32,8 +32,8 @@ save vin vout xdut.xreg.bias_ok
 let supplies = vector(12)
 let loads = vector(12)
 let bottoms = vector(12)
-let case_falls = vector(12)
-let case_rises = vector(12)
+let case_falls = vector(12)*0 - 1
+let case_rises = vector(12)*0 - 1
 let index = 0
 while index < 12
   let supplies[index] = 0.05
@@ -108,6 +108,10 @@ end
 * FIGURES
 * Sag cases 0 to 3 must give no edge and brown-out cases 6 to 9 one fall and one rise. Cases 4, 5,
 * 10 and 11 hold the 1 Ohm supply.
+if vecmin(case_falls) lt 0 or vecmin(case_rises) lt 0
+  echo "brownout: a case has no edge count"
+  quit 1
+end
 let sag = case_falls + case_rises
 let brown = abs(case_falls - 1) + abs(case_rises - 1)
 let sag_edges = vecmax(sag[0,3])

@@ -80,6 +80,15 @@ def test_figures_in_the_other_order(tmp_path):
     assert figures["brownout_edges_1ohm"] == 3
 
 
+def test_figures_without_a_case_fail(tmp_path):
+    falls = [0, 0, 0, 0, 0, 0, 1, 1, 1, -1, 1, 1]
+    rises = [0, 0, 0, 0, 0, 0, 1, 1, 1, 1, 1, 1]
+    status, figures, log = run(figures_deck(falls, rises), tmp_path)
+    assert status != 0
+    assert "no edge count" in log
+    assert "brownout_edges" not in figures
+
+
 def threshold_deck(ok, bind_ok=True):
     lines = [
         "thresholds on a known bias_ok waveform",
