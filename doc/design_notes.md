@@ -290,7 +290,7 @@ The stretch row psrr read 34.6 dB at ff_cold with the 0.15 um pass. With the 0.2
 
 ## Level hysteresis in the supply monitor
 
-The monitor now has a level hysteresis in place of the timed kick. The divider's lower leg ends in a third of a unit (res_high_po_0p35, l = 125, some 115 kOhm) that a 2/0.5 nfet shorts while hold is high. While bias_ok is low the divider gives VIN over about 2.48, so bias_ok rises at about 1.49 V. Once it is high the short opens, the ratio rises to about 0.438, and VIN must fall to about 1.37 V before bias_ok drops. The vref filter stays, and bias_ok and hold keep their meaning. The 120 mV between the thresholds is what a restart's in-rush may take out of VIN through the supply's resistance: at tt the pass charges the output at 134 mA, which drops 67 mV across 0.5 Ohm.
+The monitor now has a level hysteresis in place of the timed kick. The divider's lower leg ends in a third of a unit (res_high_po_0p35, l = 125, some 115 kOhm) that a 2/0.5 nfet shorts while hold is high. While bias_ok is low the divider gives VIN over about 2.48, so bias_ok rises at about 1.49 V. Once it is high the short opens, the ratio rises to about 0.438, and VIN must fall to about 1.37 V before bias_ok drops. The vref filter stays, and bias_ok and hold keep their meaning. The 120 mV between the thresholds is what a restart's in-rush may take out of VIN through the supply's resistance: at tt the pass charges the output at some 130 mA, which drops VIN by 64 mV across 0.5 Ohm.
 
 The thresholds are judged on the bias block alone (bench `monitor`), on a ramp from vdd down to 1.2 V, up to 1.98 V and back, at 1 mV/us or less, with 20 mismatch samples at each corner. The sag and the brown-out run on the whole regulator (bench `brownout`), each from its operating point at 1.62 V, at 0.05, 0.5 and 1 Ohm of supply with 24 Ohm and 1.2 kOhm of load. bias_ok counts as high above half of VIN, and the bench counts its edges from the waveform.
 
@@ -300,7 +300,7 @@ The thresholds are judged on the bias block alone (bench `monitor`), on a ramp f
 | monitor_fall (V) | 1.356 to 1.386 | 1.356 to 1.386 | 1.356 to 1.385 | 1.357 to 1.387 | 1.356 to 1.386 |
 | monitor_hysteresis (V) | 0.116 to 0.119 | 0.118 to 0.120 | 0.116 to 0.119 | 0.115 to 0.120 | 0.113 to 0.118 |
 
-These are the ranges over the 20 samples (`signoff sim signoff/ldo.toml monitor --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`, commit 650900c). A ramp four times slower moves the thresholds by less than 1 mV at tt and ss_cold (a scratch copy of the bench, `--samples 0`, commit a54de75), so they are static. The sag gives no edge and the brown-out one fall and one rise at every corner, supply and load, 1 Ohm included (bench `brownout` at the five corners, commit a54de75). The 1 Ohm case is thin, though: at tt with 24 Ohm the restart pulls VIN down to 1.387 V, some 15 mV above the falling threshold, where 0.5 Ohm leaves it at 1.420 V (scratch copies of the bench with a 0.2 us step, commit 0374170).
+These are the ranges over the 20 samples (`signoff sim signoff/ldo.toml monitor --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`, commit 650900c). A ramp four times slower moves the thresholds by less than 1 mV at tt and ss_cold (a scratch copy of the bench, `--samples 0`, commit a54de75), so they are static. The sag gives no edge and the brown-out one fall and one rise at every corner, supply and load, 1 Ohm included (bench `brownout` at the five corners, commit a54de75). The 1 Ohm case is thin, though: at tt with 24 Ohm the restart pulls VIN down to 1.387 V, some 15 mV above the falling threshold, where 0.5 Ohm leaves it at 1.426 V (scratch copies of the bench with a 0.2 us step, commit 0374170).
 
 With the lower falling threshold the line bench's dropout point belongs to the pass again: VOUT leaves its band at VIN of 1.462 V (tt) to 1.492 V (ff_cold) at 50 mA, with bias_ok at 0.995 of VIN there (commit cdceccb). The 2 ms start-up peak at ff_hot stays at 1.2141 V. The tester's sequence moves VOUT by 10.26 mV at ss_cold, against 9.89 mV without the hysteresis (commits cdceccb and ac7a103).
 
