@@ -31,7 +31,7 @@ The untrimmed accuracy comes from the coupled divider. The feedback divider's ei
 
 The regulator holds VOUT from no load to 50 mA. The pass device is 12 mm at 0.25 um, whose leakage at 125 C stays well under the divider's 5 uA, so VOUT sits at 1.2000 to 1.2002 V at no load over the five corners. A 75 kOhm floor from VIN to the pass gate keeps the gate pole high when the pass carries only the divider's current, and the lag network's return to ground follows the load, so the loop keeps at least 77 degrees of phase margin at 0 and 0.1 mA (`signoff sim signoff/ldo.toml iq stb --corner` at the five corners, commit f0ab9f0, extracted core). The rows from no load are in the table below.
 
-A supply monitor holds the regulator off until VIN passes about 1.49 V, and turns it off again when VIN falls below about 1.37 V. It weighs VIN over about 2.48 against VREF, so it needs the reference to be present before VIN rises. While bias_ok is low, the test logic is held off and the gain stage's output is held at ground, so the pass is off. Over 20 mismatch samples at each of the five corners bias_ok rises at 1.471 to 1.507 V and falls at 1.356 to 1.387 V, with at least 113 mV between the two (bench `monitor`, commit 650900c). At 50 mA VOUT leaves its 1.5 % band at VIN of 1.462 to 1.492 V over the corners, where bias_ok is still high (dropout_v in the line bench, commit cdceccb). When the monitor releases, the pass charges the output capacitor for some 40 us at well over 100 mA (134 mA at tt with 0.5 Ohm of supply), which pulls VIN down through the supply's resistance. The hysteresis holds one clean edge through that: a VIN sag from 1.62 to 1.45 V and back with 10 mV of 10 kHz ripple gives no edge of bias_ok, and a brown-out to 1.25 V exactly one fall and one rise, at 0.05, 0.5 and 1 Ohm of supply with 24 Ohm and 1.2 kOhm of load at the five corners (bench `brownout`, commit cdceccb).
+A supply monitor holds the regulator off until VIN passes about 1.49 V, and turns it off again when VIN falls below about 1.37 V. It weighs VIN over about 2.48 against VREF, so it needs the reference to be present before VIN rises. While bias_ok is low, the test logic is held off and the gain stage's output is held at ground, so the pass is off. Over 20 mismatch samples at each of the five corners bias_ok rises at 1.471 to 1.507 V and falls at 1.356 to 1.387 V, with at least 113 mV between the two (bench `monitor`, commit 650900c). At 50 mA VOUT leaves its 1.5 % band at VIN of 1.462 to 1.492 V over the corners, where bias_ok is still high (dropout_v in the line bench, commit cdceccb). When the monitor releases, the pass charges the output capacitor for some 40 us at well over 100 mA (126 mA at tt with 0.5 Ohm of supply), which pulls VIN down through the supply's resistance. The hysteresis holds one clean edge through that: a VIN sag from 1.62 to 1.45 V and back with 10 mV of 10 kHz ripple gives no edge of bias_ok, and a brown-out to 1.25 V exactly one fall and one rise, at 0.05, 0.5 and 1 Ohm of supply with 24 Ohm and 1.2 kOhm of load at the five corners (bench `brownout`, commit cdceccb).
 
 The stability rows hold with the capacitor straight on the pin and again behind 2 nH and 50 mOhm of bond and trace, with 0, 200 pF or 2 nF of capacitance on the die side (row package_phase_margin). Every unity-gain crossing up to 100 MHz is judged, and in every case the only one is the loop's own, between 25 and 555 kHz (sign-off run on commit f6673d2).
 

@@ -290,7 +290,7 @@ The stretch row psrr read 34.6 dB at ff_cold with the 0.15 um pass. With the 0.2
 
 ## Level hysteresis in the supply monitor
 
-The monitor now has a level hysteresis in place of the timed kick. The divider's lower leg ends in a third of a unit (res_high_po_0p35, l = 125, some 115 kOhm) that a 2/0.5 nfet shorts while hold is high. While bias_ok is low the divider gives VIN over about 2.48, so bias_ok rises at about 1.49 V. Once it is high the short opens, the ratio rises to about 0.438, and VIN must fall to about 1.37 V before bias_ok drops. The vref filter stays, and bias_ok and hold keep their meaning. The 120 mV between the thresholds is what a restart's in-rush may take out of VIN through the supply's resistance: at tt the pass charges the output at some 130 mA, which drops VIN by 64 mV across 0.5 Ohm.
+The monitor now has a level hysteresis in place of the timed kick. The divider's lower leg ends in a third of a unit (res_high_po_0p35, l = 125, some 115 kOhm) that a 2/0.5 nfet shorts while hold is high. While bias_ok is low the divider gives VIN over about 2.48, so bias_ok rises at about 1.49 V. Once it is high the short opens, the ratio rises to about 0.438, and VIN must fall to about 1.37 V before bias_ok drops. The vref filter stays, and bias_ok and hold keep their meaning. The 120 mV between the thresholds is what a restart's in-rush may take out of VIN through the supply's resistance: at tt the pass draws up to 126 mA from the supply, which drops VIN by 63 mV across 0.5 Ohm.
 
 The thresholds are judged on the bias block alone (bench `monitor`), on a ramp from vdd down to 1.2 V, up to 1.98 V and back, at 1 mV/us or less, with 20 mismatch samples at each corner. The sag and the brown-out run on the whole regulator (bench `brownout`), each from its operating point at 1.62 V, at 0.05, 0.5 and 1 Ohm of supply with 24 Ohm and 1.2 kOhm of load. bias_ok counts as high above half of VIN, and the bench counts its edges from the waveform.
 
