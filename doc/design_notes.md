@@ -297,7 +297,7 @@ The thresholds are judged on the bias block alone (bench `monitor`), on a ramp f
 | row | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | monitor_rise (V) | 1.473 to 1.505 | 1.474 to 1.507 | 1.472 to 1.503 | 1.474 to 1.506 | 1.471 to 1.503 |
-| monitor_fall (V) | 1.356 to 1.386 | 1.356 to 1.386 | 1.356 to 1.385 | 1.357 to 1.387 | 1.356 to 1.386 |
+| monitor_fall (V) | 1.356 to 1.386 | 1.356 to 1.386 | 1.356 to 1.385 | 1.356 to 1.387 | 1.356 to 1.386 |
 | monitor_hysteresis (V) | 0.116 to 0.119 | 0.118 to 0.120 | 0.116 to 0.119 | 0.115 to 0.120 | 0.113 to 0.118 |
 
 These are the ranges over the 20 samples (`signoff sim signoff/ldo.toml monitor --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`, commit 650900c). A ramp four times slower moves the thresholds by less than 1 mV at tt and ss_cold (a scratch copy of the bench, `--samples 0`, commit a54de75), so they are static. The sag gives no edge and the brown-out one fall and one rise at every corner, supply and load, 1 Ohm included (bench `brownout` at the five corners, commit a54de75). The 1 Ohm case is thin, though: at tt with 24 Ohm the restart pulls VIN down to 1.387 V, some 15 mV above the falling threshold, where 0.5 Ohm leaves it at 1.426 V (scratch copies of the bench with a 0.2 us step, commit 0374170).
