@@ -21,7 +21,7 @@ import stb_margins  # noqa: E402
 import write_tables  # noqa: E402
 
 CONFIG = "sweeps/datasheet.toml"
-BENCHES = ["curve_loop", "curve_step", "curve_load", "curve_psrr", "curve_noise"]
+BENCHES = ["curve_loop", "curve_step", "curve_load", "curve_psrr", "curve_noise", "curve_brownout"]
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 RUN = ROOT / "build" / "datasheet"
 PLOTS = ROOT / "doc" / "curves"
@@ -201,6 +201,16 @@ def undershoot(time, vout, step_at, settle_before=1e-6):
     return before - float(np.min(vout[time >= step_at]))
 
 
+def ok_edges(time, supply, ok):
+    """VIN at each change of bias_ok, which counts as high above half of VIN, as (time, VIN, rising)."""
+    time, supply, ok = (np.asarray(values, dtype=float) for values in (time, supply, ok))
+    if not time.size == supply.size == ok.size or time.size < 2:
+        raise CurveError("the brown-out waveforms differ in length or are empty")
+    high = ok > 0.5 * supply
+    return [(float(time[i + 1]), float(supply[i + 1]), bool(high[i + 1]))
+            for i in np.flatnonzero(high[1:] != high[:-1])]
+
+
 def worst_corner(figures, lowest=True):
     """Corner of the least (or greatest) figure in {corner: figure}; the first of equals."""
     if not figures:
@@ -359,6 +369,29 @@ def plot_noise(run, record, out):
     return save(figure, out, "noise.png")
 
 
+def plot_brownout(run, record, out):
+    folder = run_folder(run, "curve_brownout", "tt")
+    data = read_data(folder / "brownout.dat")
+    edges = ok_edges(data["time"], data["vin"], data["ok"])
+    figure, (top, bottom) = new_figure(rows=2)
+    milliseconds = data["time"] * 1e3
+    top.plot(milliseconds, data["vin"], color="tab:blue", linewidth=0.8, label="VIN at the pin")
+    top.plot(milliseconds, data["ok"], color="tab:green", linewidth=1.0, label="bias_ok")
+    for at, level, rising in edges:
+        top.annotate(f"{'rises' if rising else 'falls'} at {level:.3f} V", (at * 1e3, level),
+                     textcoords="offset points", xytext=(-95 if rising else 6, -16), fontsize=8)
+    bottom.plot(milliseconds, data["vout"], color="tab:red", label="VOUT, 24 Ohm load")
+    top.set_ylabel("V")
+    bottom.set_ylabel("VOUT (V)")
+    bottom.set_xlabel("time (ms); VIN from 1.62 to 1.25 V and back, 4 ms each way, 10 mV of 10 kHz ripple, 0.05 Ohm")
+    for axis in (top, bottom):
+        axis.grid(True, alpha=0.3)
+        axis.legend(fontsize=8, loc="lower right")
+    top.set_title(f"Brown-out at tt: bias_ok changes {len(edges)} times")
+    footnote(figure, record, ["curve_brownout"], ["tt"], netlist_of([folder]))
+    return save(figure, out, "brownout.png")
+
+
 def plot_montecarlo(path, out, commit_text):
     samples = read_errors(path)
     model = [value for _, value in samples["model"]]
@@ -406,7 +439,7 @@ def main(argv=None):
         if not options.plot_only:
             run_benches(run, options.j)
         record = read_provenance(run)
-        for plot in (plot_loop, plot_step, plot_load, plot_psrr, plot_noise):
+        for plot in (plot_loop, plot_step, plot_load, plot_psrr, plot_noise, plot_brownout):
             plot(run, record, options.out)
         if not options.no_montecarlo:
             plot_montecarlo(options.errors.resolve(), options.out, plotted_on)

@@ -366,3 +366,21 @@ def test_garbled_error_samples_fail(tmp_path, old, new, words):
 def test_missing_error_file_fails(tmp_path):
     with pytest.raises(plot_curves.CurveError, match="missing"):
         plot_curves.read_errors(tmp_path / "errors.csv")
+
+
+def test_brownout_edges_give_vin_at_each_change():
+    time = np.arange(8) * 1e-3
+    supply = np.array([1.62, 1.50, 1.40, 1.36, 1.30, 1.45, 1.51, 1.62])
+    ok = np.array([1.62, 1.50, 1.40, 0.0, 0.0, 0.0, 1.51, 1.62])
+    edges = plot_curves.ok_edges(time, supply, ok)
+    assert edges == [(pytest.approx(3e-3), pytest.approx(1.36), False), (pytest.approx(6e-3), pytest.approx(1.51), True)]
+    # a rise before a fall keeps its order and sense
+    assert [rising for _, _, rising in plot_curves.ok_edges(time, supply, supply - ok)] == [True, False]
+    assert plot_curves.ok_edges(time, supply, supply) == []
+
+
+def test_brownout_edges_fail_on_garbled_input():
+    with pytest.raises(plot_curves.CurveError):
+        plot_curves.ok_edges(np.arange(3), np.ones(3), np.ones(2))
+    with pytest.raises(plot_curves.CurveError):
+        plot_curves.ok_edges([], [], [])
