@@ -28,6 +28,19 @@ save @m.xdut.xreg.xbuf.xrev_bias_diode.msky130_fd_pr__nfet_01v8[id]
 save @m.xdut.xreg.xbuf.xrev_sink_ref.msky130_fd_pr__nfet_01v8[id]
 save @m.xdut.xreg.xbuf.xrev_sink_sense.msky130_fd_pr__nfet_01v8[id]
 
+* RESULT VECTORS
+* A vector made after an analysis can be gone after the next one, and a failed let then leaves a
+* stale value behind. Every figure is therefore kept here, preset to a sentinel. A vector of length
+* one is a scalar and cannot be indexed.
+let peaks = vector(4) - 1e30
+let delays = vector(4) - 1e30
+let trips = vector(4) - 1e30
+let errors = vector(4) - 1e30
+let standing = -1e30
+let loss = vector(2) - 1e30
+let quiet = -1e30
+* END OF RESULT VECTORS
+
 * CASES
 * These vectors are made before the first analysis so that they outlive every run.
 let starts = vector(4)
@@ -40,11 +53,6 @@ let loads[0] = load_lo
 let loads[1] = load_hi
 let loads[2] = load_lo
 let loads[3] = load_hi
-let peaks = vector(4)
-let delays = vector(4)
-let trips = vector(4)
-let errors = vector(4)
-let standing = -1e30
 let start = 0
 let load = 0
 let k = 0
@@ -125,7 +133,13 @@ while k < 4
   let trips[k] = 1e3*(trip + 0.1)
   let errors[k] = error
   if k eq 0
-    meas tran standing avg icomparator from=10u to=20u
+    let comparator = -1e30
+    meas tran comparator avg icomparator from=10u to=20u
+    if comparator < -1e29
+      echo "reverse: no comparator current reading"
+      quit 1
+    end
+    let standing = comparator
   end
   * END OF DIP
 
@@ -135,6 +149,23 @@ while k < 4
   echo "dip from $start V at $&load A: peak reverse $&peak_ma mA, trip at $&trip mV, off $&delay ns after VIN passes vout + 0.1 V, VOUT ends $&error % off"
   let k = k + 1
 end
+
+* SWEEP OVER THE SUPPLY RANGE
+* The guard must stay off from 1.98 V down to 1.62 V at iload_hi, where the pass comes nearest to dropout.
+let resistance = target/load_hi
+alter rload = resistance
+dc vvin 1.98 1.62 -0.01
+let rev = v(xdut.xreg.rev)
+
+* QUIET
+let revhigh = -1e30
+meas dc revhigh max rev
+if revhigh < -1e29
+  echo "reverse: no rev reading in the supply sweep"
+  quit 1
+end
+let quiet = revhigh
+* END OF QUIET
 
 * FALL TO 0 V
 * VIN falls to 0 V in 1 us at iload_lo and stays there. The pass's drain-to-well diode conducts
@@ -155,11 +186,17 @@ if losspeak < -1e29 or lossvout < -1e29
   echo "reverse: no reading on the fall to 0 V"
   quit 1
 end
+let loss[0] = losspeak
+let loss[1] = lossvout
 * END OF SUPPLY LOSS
 
 * FIGURES
-if standing < -1e29
-  echo "reverse: no comparator current reading"
+if vecmin(peaks) < -1e29 or vecmin(delays) < -1e29 or vecmin(trips) < -1e29 or vecmin(errors) < -1e29
+  echo "reverse: a dip case left no figures"
+  quit 1
+end
+if standing < -1e29 or vecmin(loss) < -1e29 or quiet < -1e29
+  echo "reverse: a reading is missing"
   quit 1
 end
 let figure = 1e3*peaks[0]
@@ -188,9 +225,12 @@ let figure = vecmax(errors)
 echo "recovery_error_pct = $&figure"
 let figure = 1e6*standing
 echo "comparator_ua = $&figure"
-let figure = 1e3*losspeak
+let figure = 1e3*loss[0]
 echo "loss_reverse_ma = $&figure"
-echo "loss_vout_v = $&lossvout"
+let figure = loss[1]
+echo "loss_vout_v = $&figure"
+let figure = quiet
+echo "rev_quiet_v = $&figure"
 * END OF FIGURES
 .endc
 .end

@@ -20,15 +20,13 @@ def reverse_deck(cases=CASES, vout="reverse_vout_back.pwl", missing=None):
         f"vrev revnode 0 dc 0 pwl({waveform('reverse_rev.pwl')})",
         "vcurrent current 0 dc 0 pwl(0 0 1 0)",
         "vcomparator comparator 0 dc 0.7e-6",
+        "* rev creeps to 40 mV at the bottom of the supply sweep",
+        "bquiet quiet 0 v = 0.04*(1.98 - v(vin))/0.36",
         ".csparam target=1.2",
         ".csparam load_lo=1e-3",
         ".control",
         "set num_threads=1",
-        "let peaks = vector(4)",
-        "let delays = vector(4)",
-        "let trips = vector(4)",
-        "let errors = vector(4)",
-        "let standing = -1e30",
+        block(DECK, "RESULT VECTORS"),
     ]
     for index, (start, load, current) in enumerate(cases):
         probe = "nowhere" if index == missing else "current"
@@ -51,6 +49,9 @@ def reverse_deck(cases=CASES, vout="reverse_vout_back.pwl", missing=None):
         "tran 10n 71u 0 0.2u",
         "let reverse = v(current)",
         block(DECK, "SUPPLY LOSS"),
+        "dc vvin 1.98 1.62 -0.01",
+        f"let rev = v({'nowhere' if missing == 'quiet' else 'quiet'})",
+        block(DECK, "QUIET"),
         block(DECK, "FIGURES"),
         ".endc",
         ".end",
@@ -76,6 +77,7 @@ def test_known_dip_figures(tmp_path):
     assert figures["comparator_ua"] == pytest.approx(0.7, abs=1e-6)
     assert figures["loss_reverse_ma"] == pytest.approx(1500, abs=0.1)
     assert figures["loss_vout_v"] == pytest.approx(0.6, abs=1e-6)
+    assert figures["rev_quiet_v"] == pytest.approx(0.04, abs=1e-6)
 
 
 def test_worst_peak_in_either_order(tmp_path):
@@ -115,3 +117,10 @@ def test_missing_current_in_a_later_case_fails(tmp_path):
     assert status != 0
     assert "no current or VOUT reading" in log
     assert "reverse_ma" not in figures
+
+
+def test_missing_rev_in_the_supply_sweep_fails(tmp_path):
+    status, figures, log = run(reverse_deck(missing="quiet"), tmp_path)
+    assert status != 0
+    assert "no rev reading" in log
+    assert "rev_quiet_v" not in figures
