@@ -14,12 +14,14 @@ xmt gate ea_out vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 
 
 * REVERSE COMPARATOR BIAS
 * The comparator runs from vout, not from the bias block, because the bias core stops below about
-* 1.2 V of VIN while vout still holds 1.2 V on its capacitor. About 2.5 MOhm sets some 0.3 uA a branch.
+* 1.2 V of VIN while vout still holds 1.2 V on its capacitor. About 2.5 MOhm sets 0.2 to 0.28 uA a
+* branch over the corners.
 xrev_bias1 vout rev_bias1 vss sky130_fd_pr__res_high_po_0p35 l=500
 xrev_bias2 rev_bias1 rev_bias2 vss sky130_fd_pr__res_high_po_0p35 l=500
 xrev_bias3 rev_bias2 rev_bias3 vss sky130_fd_pr__res_high_po_0p35 l=500
 xrev_bias4 rev_bias3 rev_bias4 vss sky130_fd_pr__res_high_po_0p35 l=500
 xrev_bias5 rev_bias4 rev_nbias vss sky130_fd_pr__res_high_po_0p35 l=500
+* long sinks in weak inversion, matched so that the pair's width ratio alone sets the trip
 xrev_bias_diode rev_nbias rev_nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrev_sink_ref rev_ref rev_nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrev_sink_sense rev_sense rev_nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -35,26 +37,28 @@ xrev_ref4 rev_ref rev_ref vout vout sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1
 xrev_in rev_sense rev_ref vin vin sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * HYSTERESIS
-* While rev is high the bias block's unit joins the sink, so VIN must rise some 50 mV further to
-* release. When the bias core has stopped in a deep dip only the width ratio is left, still above vout.
+* While rev is high the bias block's unit joins the sink through a minimum switch, so VIN must rise
+* some 50 mV further to release. Once the bias core has stopped in a deep dip only the width ratio is
+* left, which still releases above vout.
 xrev_hyst rev_sense rev ibn_rev vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * OUTPUT
-* on vout, so rev keeps a full level through the dip
+* on vout, so rev keeps a full level through the dip; small, since it drives only gates
 xrev_inv_p rev rev_sense vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrev_inv_n rev rev_sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * EA_OUT PULL-DOWN
-* long enough to leak well under 1 nA into ea_out at ff_hot
+* long, so it leaks some 0.03 nA into ea_out at ff_hot
 xrev_ea ea_out rev vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * GATE PULL-UP
-* pull_n is the nor of rev and hold. The rev pfet stays off when rev is high, because rev can then
-* stand at most some 0.15 V below VIN.
+* pull_n is the nor of rev and hold. The rev pfet stays off while rev is high, because VIN then stands
+* at most some 0.15 V above rev.
 xpull_up_hold pull_mid hold vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xpull_up_rev pull_n rev pull_mid vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xpull_down_hold pull_n hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpull_down_rev pull_n rev vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* pull-up of the pass gate to VIN, at the pass length so that it leaks no more than a pass finger
+* Pull-up of the pass gate to VIN: 0.16 mA at ss_cold and 1.06 mA at ff_hot with VIN at 1.2 V and the
+* gate 0.7 V below it, so 20 pF of gate moves in about 100 ns. At the pass length it leaks 0.14 nA at ff_hot.
 xpull gate pull_n vin vin sky130_fd_pr__pfet_01v8 w=40 l=0.25 ad=11.6 as=11.6 pd=80.58 ps=80.58
 .ends ldo_buf
