@@ -16,6 +16,10 @@ cout vcap 0 {cout}
 * resistive load, iload_lo or iload_hi at the nominal output
 rload vout 0 {2*vref/iload_lo}
 
+* With trapezoidal integration the current through the pass's capacitances, driven by the gate
+* following VIN down the fall, rang from step to step by +-0.2 mA at ff_hot. Gear damps it.
+.option method=gear
+
 .csparam target={2*vref}
 .csparam load_lo={iload_lo}
 .csparam load_hi={iload_hi}
@@ -23,7 +27,7 @@ rload vout 0 {2*vref/iload_lo}
 
 .control
 set num_threads=1
-save vin vout xdut.xreg.rev xdut.xreg.bias_ok @r.xdut.xreg.rw_pass[i]
+save vin vout xdut.xreg.rev xdut.xreg.bias_ok vvin#branch
 save @m.xdut.xreg.xbuf.xrev_bias_diode.msky130_fd_pr__nfet_01v8[id]
 save @m.xdut.xreg.xbuf.xrev_sink_ref.msky130_fd_pr__nfet_01v8[id]
 save @m.xdut.xreg.xbuf.xrev_sink_sense.msky130_fd_pr__nfet_01v8[id]
@@ -71,14 +75,14 @@ while k < 4
   end
 
   * PROBES
-  let reverse = -@r.xdut.xreg.rw_pass[i]
+  let reverse = i(vvin)
   let rev = v(xdut.xreg.rev)
   let icomparator = @m.xdut.xreg.xbuf.xrev_bias_diode.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xreg.xbuf.xrev_sink_ref.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xreg.xbuf.xrev_sink_sense.msky130_fd_pr__nfet_01v8[id]
 
   * DIP
-  * reverse is the current from the vout pin back into the pass drain, so forward current reads
-  * negative. The pass counts as off once its forward current is under a tenth of its level before
-  * the dip; the delay runs from VIN passing vout plus 0.1 V. The trip is VIN less vout where rev
+  * reverse is the current back into the supply, so forward current reads negative. The pass counts
+  * as off once the supply current is under a tenth of its level before the dip; the delay runs from
+  * VIN passing vout plus 0.1 V. The trip is VIN less vout where rev
   * first rises through half of vout.
   let headroom = v(vin) - v(vout) - 0.1
   let revlevel = rev - 0.5*v(vout)
@@ -175,7 +179,7 @@ alter rload = resistance
 set supply = "$&supply"
 alter @vvin[pwl] = [ 0 $supply 20u $supply 21u 0 71u 0 ]
 tran 10n 71u 0 0.2u
-let reverse = -@r.xdut.xreg.rw_pass[i]
+let reverse = i(vvin)
 
 * SUPPLY LOSS
 let losspeak = -1e30
