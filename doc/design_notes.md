@@ -287,3 +287,40 @@ The stretch row psrr read 34.6 dB at ff_cold with the 0.15 um pass. With the 0.2
 - Inside a `let`, `>` and `<` redirect the output to a file. Comparisons there are written with `gt`, `lt`, `ge` and `le`.
 - A `meas` result keeps seven significant digits, so a small difference of two large readings is measured on a vector of the difference.
 - The gain-stage bench and the model's block decks first named the bias block's new hold output `hold`, the name of their own 1 GOhm filter node, which tied the stage's hold device to the filtered ea_out and railed ea_out at 1.8 V. The decks name it bias_hold.
+
+## The reverse-current guard
+
+The guard lives in `ldo_buf`. A common-gate pfet pair compares VIN with vout (the pass drain). The vout side is a diode of four 4/2 um devices, the VIN side one 1/2 um device with its gate on that diode, and each sits in a well at its own source. Matched 2/8 um sinks draw equal currents from both, so the VIN side's drain (rev_sense) falls once VIN is less than about n Vt ln 16 above vout, some 0.1 V at 27 C. An inverter on vout turns that into rev. While rev is high the bias block's unit (ibn_rev) joins the VIN side's sink through a 0.42/1 switch, which raises the release threshold by some 50 mV. rev pulls ea_out to vss through a 1/0.5 nfet, and rev or hold pulls the pass gate to VIN through a 40/0.25 um pfet. That pfet gives 0.16 mA at ss_cold and 1.06 mA at ff_hot with VIN at 1.2 V and its drain 0.7 V lower, and leaks 0.14 nA at ff_hot (a scratch deck of the device alone).
+
+The comparator is biased from vout through 2.5 MOhm of poly into an nfet diode, not from the bias block, because the bias core stops below about 1.2 V of VIN while vout still holds on its capacitor. It draws 0.60 to 0.84 uA over the corners (comparator_ua, 0.71 uA at tt). When VIN falls to 0 V the pull-up follows VIN down and the pass's drain-to-well diode conducts anyway, so that case is printed only.
+
+The bench `reverse` reads the current at the vin pin, where the regulator's own supply current counts as forward. The load is a resistor, and every case must end with VOUT back within 1.5 %. On commit c00907e (`signoff sim signoff/ldo.toml reverse --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`) it gave:
+
+| corner | reverse_ma | trip_min_mv | trip_max_mv | comparator_ua | loss_reverse_ma | loss_vout_v |
+|---|---|---|---|---|---|---|
+| tt | 0.020 | 74 | 82 | 0.71 | 1808 | 0.62 |
+| ss_cold | 0.024 | 26 | 41 | 0.60 | 1326 | 0.72 |
+| ss_hot | 0.031 | 100 | 115 | 0.65 | 2441 | 0.47 |
+| ff_cold | 0.018 | 41 | 55 | 0.79 | 1354 | 0.69 |
+| ff_hot | 0.030 | 110 | 122 | 0.84 | 2536 | 0.45 |
+
+The trip is read where rev rises on the 1 us fall, so it includes the comparator's delay. The supply monitor's hold still acts first, at about 1.45 V, so the printed delays from VIN passing vout plus 0.1 V to the pass being off are negative. rev stays below 12 uV from 1.98 V down to 1.62 V at 50 mA (rev_quiet_v).
+
+A scratch copy of the same commit with hold tied to vss at the gain stage, the buffer and the catch shows the comparator alone:
+
+| corner | reverse_ma | off delays (ns, lo and hi from 1.62 V, lo and hi from 1.98 V) |
+|---|---|---|
+| tt | 0.020 | 40, 30, -226, 28 |
+| ss_cold | 0.024 | -20, 102, -236, 78 |
+| ss_hot | 0.031 | -19, -23, -131, -2 |
+| ff_cold | 0.018 | 8, 77, -293, 64 |
+| ff_hot | 0.029 | -35, -41, -179, -11 |
+
+At 1 mA the pass current already falls under a tenth of its level before the trip, because the gate lags VIN on the fall, which is why those delays can be negative. Every case ended with VOUT back within 0.012 %.
+
+- The bench's first version let ngspice take steps of up to 0.2 us, and at tt it read the trip at anything from 40 to 192 mV above vout (`signoff sim signoff/ldo.toml reverse --corner tt`, on the bench as first written, before commit 0b05dbd). The dip now runs with a 10 ns limit on the step.
+- A supply sweep added after the fall to 0 V made the known-waveform test print the comparator current as loss_reverse_ma, because vectors first made after one analysis had gone with the next, and the failed `let` left the old value in place. Every figure is now a vector made before the first analysis and preset to a sentinel. A vector of length one is a scalar in ngspice and cannot be indexed.
+- `signoff sim` rejected a reverse_ma of 0.029 mA as "not printed in mA" (a planted-fault trial at ff_hot). The bench lists its reverse figures in as_printed.
+- The bench first read the current in the pass drain's 20 mOhm strap, with trapezoidal integration. It gave 0.044 to 0.22 mA over the corners on commit 6e97e43, which was ringing from one time step to the next, +-0.2 mA about a mean near zero while the gate followed VIN down at ff_hot (a scratch copy of the run deck with the waveforms written out). Read at the vin pin, the peak was still 0.20 mA at ff_hot. With `.option method=gear` the peak is 0.018 to 0.031 mA. A pull-up of 4 um in place of 40 um, tried as a planted fault on the strap reading, did not fail the row, since hold takes the pass off near 1.45 V and the replica and the gate floor then lift the gate.
+
+The planted fault swaps the pull-up's drain and gate, so nothing pulls the pass gate to VIN in a dip. With the patch applied to a copy of commit c00907e the row read 0.86 mA at tt, 0.42 mA at ss_cold, 3.57 mA at ss_hot, 0.11 mA at ff_cold and 2.20 mA at ff_hot, each on the dip from 1.98 V at 50 mA, and failed at ss_hot and ff_hot (`signoff sim` at the five corners in that copy).
