@@ -3,8 +3,8 @@
 * REFERENCE
 * diode on the bias block's unit sink, 1 uA at tt
 xref_diode ibn_catch ibn_catch vin vin sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* a quarter unit into the sense node
-xref_source sense ibn_catch vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* some 0.2 uA into the sense node
+xref_source sense ibn_catch vin vin sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * LOOP STATE
 * A quarter of the buffer's transconductor on ea_out. It outsinks the quarter unit until the
