@@ -18,15 +18,26 @@ if vecmin(v(xdut.xreg.bias_ok)) < okmin
   quit 1
 end
 * IDLE
+* A probe of a device that is not there reads zero in a meas, so each current is copied first and its length checked.
+let sink = -999
+let diode = -999
+let source = -999
+let sink = @m.xdut.xreg.xcatch.xsink.msky130_fd_pr__nfet_01v8[id]
+let diode = @m.xdut.xreg.xcatch.xref_diode.msky130_fd_pr__pfet_01v8[id]
+let source = @m.xdut.xreg.xcatch.xref_source.msky130_fd_pr__pfet_01v8[id]
+if length(sink) < 2 or length(diode) < 2 or length(source) < 2
+  echo "catch: no device current"
+  quit 1
+end
 let sinkpeak = -999
 let sinkfloor = 999
 let refdiode = 999
 let refsource = 999
 let drivepeak = -999
-meas tran sinkpeak max @m.xdut.xreg.xcatch.xsink.msky130_fd_pr__nfet_01v8[id] from=300u to=400u
-meas tran sinkfloor min @m.xdut.xreg.xcatch.xsink.msky130_fd_pr__nfet_01v8[id] from=300u to=400u
-meas tran refdiode avg @m.xdut.xreg.xcatch.xref_diode.msky130_fd_pr__pfet_01v8[id] from=300u to=400u
-meas tran refsource avg @m.xdut.xreg.xcatch.xref_source.msky130_fd_pr__pfet_01v8[id] from=300u to=400u
+meas tran sinkpeak max sink from=300u to=400u
+meas tran sinkfloor min sink from=300u to=400u
+meas tran refdiode avg diode from=300u to=400u
+meas tran refsource avg source from=300u to=400u
 meas tran drivepeak max v(xdut.xreg.xcatch.drive) from=300u to=400u
 if sinkpeak < -900 or sinkfloor > 900 or refdiode > 900 or refsource > 900 or drivepeak < -900
   echo "catch: measure failed"

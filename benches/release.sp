@@ -24,6 +24,7 @@ bload vout 0 i = v(base) + v(shape)*(v(high) - v(base))
 .control
 set num_threads=1
 save v(vout) v(xdut.xreg.ea_out) v(xdut.xreg.xea.czb) v(xdut.xreg.bias_ok)
+* PRESETS
 let overshoot = -999
 let undershoot = -999
 let eagap = -999
@@ -36,6 +37,7 @@ let esrs[1] = esr2
 let k = 0
 let rset = 0
 let baseload = 0
+* END OF PRESETS
 
 * settled no-load level of ea_out
 alter vhigh dc = 0
