@@ -306,9 +306,9 @@ The stretch row psrr read 34.6 dB at ff_cold with the 0.15 um pass. With the 0.2
 
 When the load falls from 50 mA the loop takes the pass off, and before the catch only the load pulled VOUT down. On a release to no load at tt VOUT still stood 15.5 mV high 1 ms later, ea_out sat at 0.12 V against its settled 0.65 V, and a 50 mA load returning then undershot by 61.8 mV (bench `release` at tt on the circuit of commit ac7a103, before the catch).
 
-The catch in `ldo_catch` reads the loop's own state rather than VOUT. A 2/1 nfet on ea_out, a quarter of the buffer's transconductor, is weighed against about 0.2 uA that a 1/8 pfet mirrors from the bias block's unit current. The copy outsinks that current until the transconductor carries less than about 1 uA, a sixth of what the gate floor draws at no load, which leaves the gate within some 75 mV of VIN and the pass off. Below that the sense node rises, and an inverter and a nor with hold and rev turn on a 40/0.5 nfet from VOUT to the quiet ground. It draws some 6 mA at ss_hot to 15 mA at ff_cold with its gate at VIN, and its half-micron channel keeps its leakage at no load to 0.9 nA at ff_hot. While hold or rev is high the nor holds the sink off, so it never drains VOUT at power-up or in a supply dip.
+The catch in `ldo_catch` reads the loop's own state rather than VOUT. A 2/1 nfet on ea_out, a quarter of the buffer's transconductor, is weighed against about 0.2 uA that a 1/8 pfet mirrors from the bias block's unit current. The copy outsinks that current until the transconductor carries less than about 1 uA, a sixth of what the gate floor draws at no load, which leaves the gate within some 75 mV of VIN and the pass off. Below that the sense node rises, and an inverter and a nor with hold and rev turn on a 40/0.5 nfet from VOUT to the quiet ground. It draws some 5 mA at ss_hot, 9 mA at tt and 14 mA at ff_cold from 1.2 V with its gate at VIN (a scratch deck of the bare device at the five corners), and its half-micron channel keeps its leakage at no load to 0.9 nA at ff_hot. While hold or rev is high the nor holds the sink off, so it never drains VOUT at power-up or in a supply dip.
 
-The catch acts in bursts. Each time it pulls VOUT down the gain stage's proportional path lifts ea_out above the trip, so the sink switches at a few hundred kHz until VOUT is within a fraction of a mV of its set-point, some 100 to 250 us after the release. It then lets go with the loop at its trip point, a little below its settled level, and the divider takes VOUT the rest of the way. The bursts show through the ESR as steps of 10 mA times esr_hi, which is most of the band crossings that the release bench prints.
+The catch acts in bursts. Each time it pulls VOUT down the gain stage's proportional path lifts ea_out above the trip, so the sink switches on and off until VOUT is within a fraction of a mV of its set-point, for the first 200 to 350 us after the release (waveforms of a scratch copy of the bench at tt and ff_cold with esr_hi, commit 45da630). It then lets go with the loop at its trip point, a little below its settled level, and the divider takes VOUT the rest of the way. The bursts show through the ESR as steps of 10 mA times esr_hi, which is most of the band crossings that the release bench prints.
 
 Figures of commit 30243fb (`signoff sim signoff/ldo.toml release` and `catch` at the five corners, the latter with its 20 samples):
 
@@ -328,7 +328,7 @@ The first reference was a 1/4 pfet beside the 4/4 diode. Its narrow channel carr
 
 On a release the track copy falls to zero and the gain stage's pull through Cz drives czb below vss. With the catch in place it fell to -0.320 V at ss_hot and -0.296 V at ff_hot (bench `release` at the five corners, commit d72124f), held by xzero conducting backwards with its drain junction forward-biased.
 
-A 5 MOhm floor in place of 10 MOhm moved czb by 7 mV only (-0.313 and -0.289 V), because czb falls with the charge the stage pulls through Cz in a few microseconds, not with the floor's current, and it cost 10 deg of the no-load margin at ff_hot (67.4 deg). We kept the 10 MOhm floor and clamped czb with a diode-connected nfet_01v8_lvt from vss instead. Its leakage at 125 C shunts the floor, so its size is a trade against the no-load margin (benches `stb` and `release` at ss_hot and ff_hot on commit d72124f with each size):
+A 5 MOhm floor in place of 10 MOhm moved czb by 7 mV only (-0.313 and -0.289 V), because czb falls with the charge the stage pulls through Cz in a few microseconds, not with the floor's current, and it cost 10 deg of the no-load margin at ff_hot (67.4 deg). We kept the 10 MOhm floor and clamped czb with a diode-connected nfet_01v8_lvt from vss instead. Its leakage at 125 C shunts the floor, so its size is a trade against the no-load margin (benches `stb` and `release` at ss_hot and ff_hot on commit d72124f with each size; the first line's margin is from commit ad3b9cb):
 
 | clamp | czb at ss_hot | czb at ff_hot | phase_margin_noload at ff_hot |
 |---|---|---|---|
