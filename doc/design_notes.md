@@ -270,19 +270,19 @@ Fix: 20 steps (1.2 uV). The check is unchanged. The model rows then held at all 
 
 With the light-load fixes, `testseq` held without its 1 mA load, but the bench `function` did not: after the 50 mA load was released nothing but the divider pulled VOUT down, so it stayed 15 to 19 mV high for milliseconds, vout_err_pct read 1.58 % at ss_hot and load_reg_read_mv_per_a read 477 to 1110 mV/A (copies of the two benches without their load, `signoff sim` at the five corners, commit c15da65).
 
-With the overshoot catch both hold without the load. Copies of the two benches without the resistor, with the function bench's step raised to the full iload_hi so that it releases to no load, gave the following at the five corners (`signoff sim` on commit cbf3219):
+With the overshoot catch both hold without the load. The sequence bench now has no load at all. The bench `function` keeps iload_lo as a resistor for the specified 1 to 50 to 1 mA part and switches it off at 800 us, before the first test code, so the test modes run at no load as on the tester. At the five corners (`signoff sim signoff/ldo.toml function` and `testseq`, commit 30243fb):
 
 | figure | limit | worst |
 |---|---|---|
-| function.vout_err_pct | 1.5 % | 0.134 % (ss_hot) |
-| function.load_reg_read_mv_per_a | 20 mV/A | 7.34 mV/A (ss_hot) |
-| function.tap_dev_mv | 18 mV | 2.01 mV (ff_cold) |
-| function.relay_dev_mv | 18 mV | 1.66 mV (ss_cold) |
+| function.vout_err_pct | 1.5 % | 0.135 % (ss_hot) |
+| function.load_reg_read_mv_per_a | 20 mV/A | 7.18 mV/A (ss_hot) |
+| function.tap_dev_mv | 18 mV | 1.46 mV (ff_cold) |
+| function.relay_dev_mv | 18 mV | 1.83 mV (ss_cold) |
 | function.fb_read_mv, relay_read_mv | 0.3 mV | 0.119 mV (ss_cold) |
 | testseq.seq_dev_mv | 18 mV | 9.46 mV (ss_cold) |
 | testseq.seq_read_mv | 0.3 mV | 0.130 mV (ss_cold) |
 
-The sequence bench now has no load at all. The bench `function` keeps iload_lo as a resistor for the specified 1 to 50 to 1 mA part and switches it off at 800 us, before the first test code, so the test modes run at no load as on the tester.
+A copy of `function` with no resistor at all and a step from no load to iload_hi and back held as well, with vout_err_pct at most 0.134 % and load_reg_read_mv_per_a at most 7.34 mV/A (`signoff sim` at the five corners, commit cbf3219).
 
 ## PSRR
 
