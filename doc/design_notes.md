@@ -349,3 +349,5 @@ The catch's idle bench measures the sink's current from its device probe. In the
 With the catch in, the `dc` bench missed total_error and noload_error at 5 of its 100 samples, all at ss (144.5 % at ss_cold sample 19, `signoff sim signoff/ldo.toml dc` at the five corners with 20 samples, commit 30243fb). At one point of a sweep VOUT read -0.53 V with ea_out at 1.43 V and the catch off, and the points on either side were right. That point had failed its 50 Newton iterations from its neighbour, then gmin and source stepping, and ngspice's transient start settled on the wrong state. With the sink's gate tied to vss, or the copy's gate to VIN, the same sample converged at every point with no failed stepping, so the catch's high gain from ea_out to the sink current is what stalls Newton's method. It is a numerical fault, since the catch is off at every point of the sweep.
 
 Fix: the bench allows 1000 iterations for each point (`.option itl2`). At 200 two samples at ss_cold still failed. At 1000 that sample converges with no failed stepping.
+
+With 1000 iterations every sample at tt, ss_cold and ss_hot converged at every point, with error_noload_pct at most 0.275 % (tt), 0.274 % (ss_cold) and 0.270 % (ss_hot) over the 20 samples of each (`signoff sim signoff/ldo.toml dc` at the five corners, commit ae5ea89; the ff corners were still running when this note was written).
