@@ -350,4 +350,4 @@ With the catch in, the `dc` bench missed total_error and noload_error at 5 of it
 
 Fix: the bench allows 1000 iterations for each point (`.option itl2`). At 200 two samples at ss_cold still failed. At 1000 that sample converges with no failed stepping.
 
-With 1000 iterations every sample at tt, ss_cold and ss_hot converged at every point, with error_noload_pct at most 0.275 % (tt), 0.274 % (ss_cold) and 0.270 % (ss_hot) over the 20 samples of each (`signoff sim signoff/ldo.toml dc` at the five corners, commit ae5ea89; the ff corners were still running when this note was written).
+With 1000 iterations every sample converged at every point, with error_noload_pct at most 0.275 % (tt), 0.274 % (ss_cold), 0.270 % (ss_hot), 0.279 % (ff_cold) and 0.278 % (ff_hot) over the 20 samples of each (`signoff sim signoff/ldo.toml dc` at the five corners, commit ae5ea89).
