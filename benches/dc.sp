@@ -18,11 +18,6 @@ vspan span 0 {iload_hi-iload_lo}
 ilight vout 0 0
 .csparam lightmax={iload_lo}
 
-* A sweep point that fails its 50 Newton iterations falls back to gmin and source stepping, and from
-* there to a transient start, which found VOUT at -0.53 V at some ss samples once the overshoot catch
-* was in. More iterations per point let each point converge from its neighbour.
-.option itl2=1000
-
 .control
 set num_threads=1
 dc vshare 0 1 0.02

@@ -1,4 +1,4 @@
-whole regulator in one transient: power-up, iload_lo to iload_hi and back, then each test mode at no load, and four shorter runs with a late meter relay
+whole regulator in one transient: power-up, iload_lo to iload_hi and back, then each test mode, and four shorter runs with a late meter relay
 .include spice/ldo_top.spice
 
 * SUPPLY RAMP, REFERENCE, TESTER
@@ -30,10 +30,7 @@ resr vout vcap {esr_lo}
 cout vcap 0 {cout}
 
 * LOAD: iload_lo as a resistor from power-up, the rest of iload_hi as a step
-* The resistor is switched off at 800 us, so the test modes run at no load as on the tester.
-rload vout load_return {2*vref/iload_lo}
-sload load_return 0 load_on 0 relay
-vload_on load_on 0 pwl(0 1 800u 1 800.1u 0)
+rload vout 0 {2*vref/iload_lo}
 iload vout 0 pwl(0 0 400u 0 {400u+tedge} {iload_hi-iload_lo} 700u {iload_hi-iload_lo} {700u+tedge} 0)
 
 * TEST PINS FROM THE TESTER THROUGH 1 KOHM, 100 NS EDGES
@@ -77,7 +74,7 @@ if v(xdut.xreg.bias_ok)[length(time)-1] < okmin
   echo "function: bias block not alive at the end"
   quit 1
 end
-* settled windows: 1 mA, 50 mA, no load, fb tap, out tap, out tap with the internal load, normal again
+* settled windows: 1 mA, 50 mA, 1 mA, fb tap, out tap, out tap with the internal load, normal again
 let starts = vector(7)
 let stops = vector(7)
 let starts[0] = 350u

@@ -13,6 +13,7 @@ cbus atb 0 100p
 xdut vin 0 0 vout vref atb tm_fb tm_out tm_load ldo_top
 resr vout vcap {esr_lo}
 cout vcap 0 {cout}
+rload vout 0 {2*vref/iload_lo}
 
 * TEST PINS THROUGH 1 KOHM, 100 NS EDGES
 * 0-650 us      code 10 held through power-up

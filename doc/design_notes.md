@@ -268,21 +268,7 @@ Fix: 20 steps (1.2 uV). The check is unchanged. The model rows then held at all 
 
 ## The tester's sequence without its load
 
-With the light-load fixes, `testseq` held without its 1 mA load, but the bench `function` did not: after the 50 mA load was released nothing but the divider pulled VOUT down, so it stayed 15 to 19 mV high for milliseconds, vout_err_pct read 1.58 % at ss_hot and load_reg_read_mv_per_a read 477 to 1110 mV/A (copies of the two benches without their load, `signoff sim` at the five corners, commit c15da65).
-
-With the overshoot catch both hold without the load. The sequence bench now has no load at all. The bench `function` keeps iload_lo as a resistor for the specified 1 to 50 to 1 mA part and switches it off at 800 us, before the first test code, so the test modes run at no load as on the tester. At the five corners (`signoff sim signoff/ldo.toml function` and `testseq`, commit 30243fb):
-
-| figure | limit | worst |
-|---|---|---|
-| function.vout_err_pct | 1.5 % | 0.135 % (ss_hot) |
-| function.load_reg_read_mv_per_a | 20 mV/A | 7.18 mV/A (ss_hot) |
-| function.tap_dev_mv | 18 mV | 1.46 mV (ff_cold) |
-| function.relay_dev_mv | 18 mV | 1.83 mV (ss_cold) |
-| function.fb_read_mv, relay_read_mv | 0.3 mV | 0.119 mV (ss_cold) |
-| testseq.seq_dev_mv | 18 mV | 9.46 mV (ss_cold) |
-| testseq.seq_read_mv | 0.3 mV | 0.130 mV (ss_cold) |
-
-A copy of `function` with no resistor at all and a step from no load to iload_hi and back held as well, with vout_err_pct at most 0.134 % and load_reg_read_mv_per_a at most 7.34 mV/A (`signoff sim` at the five corners, commit cbf3219).
+With the light-load fixes, `testseq` holds without its 1 mA load: seq_dev_mv 0.5 to 9.3 mV and seq_read_mv at most 0.13 mV at the five corners. The bench `function` does not: after the 50 mA load is released nothing but the divider pulls VOUT down, so it stays 15 to 19 mV high for milliseconds, vout_err_pct reads 1.58 % at ss_hot and load_reg_read_mv_per_a reads 477 to 1110 mV/A (copies of the two benches without their load, `signoff sim` at the five corners, commit c15da65). The sequence keeps its 1 mA load until VOUT is pulled down after a release.
 
 ## PSRR
 
@@ -368,53 +354,3 @@ At 1 mA the pass current already falls under a tenth of its level before the tri
 - The bench first read the current in the pass drain's 20 mOhm strap, with trapezoidal integration. It gave 0.044 to 0.22 mA over the corners on commit 6e97e43, which was ringing from one time step to the next, +-0.2 mA about a mean near zero while the gate followed VIN down at ff_hot (a scratch copy of the run deck with the waveforms written out). Read at the vin pin, the peak was still 0.20 mA at ff_hot. With `.option method=gear` the peak is 0.018 to 0.031 mA. A pull-up of 4 um in place of 40 um, tried as a planted fault on the strap reading, did not fail the row, since hold takes the pass off near 1.45 V and the replica and the gate floor then lift the gate.
 
 The planted fault swaps the pull-up's drain and gate, so nothing pulls the pass gate to VIN in a dip. With the patch applied to a copy of commit c00907e the row read 0.86 mA at tt, 0.42 mA at ss_cold, 3.57 mA at ss_hot, 0.11 mA at ff_cold and 2.20 mA at ff_hot, each on the dip from 1.98 V at 50 mA, and failed at ss_hot and ff_hot (`signoff sim` at the five corners in that copy).
-
-## The overshoot catch
-
-When the load falls from 50 mA the loop takes the pass off, and before the catch only the load pulled VOUT down. On a release to no load at tt VOUT still stood 15.5 mV high 1 ms later, ea_out sat at 0.12 V against its settled 0.65 V, and a 50 mA load returning then undershot by 61.8 mV (bench `release` at tt on the circuit of commit ac7a103, before the catch).
-
-The catch in `ldo_catch` reads the loop's own state rather than VOUT. A 2/1 nfet on ea_out, a quarter of the buffer's transconductor, is weighed against about 0.2 uA that a 1/8 pfet mirrors from the bias block's unit current. The copy outsinks that current until the transconductor carries less than about 1 uA, a sixth of what the gate floor draws at no load, which leaves the gate within some 75 mV of VIN and the pass off. Below that the sense node rises, and an inverter and a nor with hold and rev turn on a 40/0.5 nfet from VOUT to the quiet ground. It draws some 5 mA at ss_hot, 9 mA at tt and 14 mA at ff_cold from 1.2 V with its gate at VIN (a scratch deck of the bare device at the five corners), and its half-micron channel keeps its leakage at no load to 0.9 nA at ff_hot. While hold or rev is high the nor holds the sink off, so it never drains VOUT at power-up or in a supply dip.
-
-The catch acts in bursts. Each time it pulls VOUT down the gain stage's proportional path lifts ea_out above the trip, so the sink switches on and off until VOUT is within a fraction of a mV of its set-point, for the first 200 to 350 us after the release (waveforms of a scratch copy of the bench at tt and ff_cold with esr_hi, commit 45da630). It then lets go with the loop at its trip point, a little below its settled level, and the divider takes VOUT the rest of the way. The bursts show through the ESR as steps of 10 mA times esr_hi, which is most of the band crossings that the release bench prints.
-
-Figures of commit 30243fb (`signoff sim signoff/ldo.toml release` and `catch` at the five corners, the latter with its 20 samples):
-
-| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| release.overshoot_mv | 16.6 | 16.3 | 19.7 | 13.1 | 17.1 |
-| release.restep_undershoot_mv | 21.6 | 20.3 | 27.2 | 16.6 | 24.4 |
-| release.restep_ea_gap_mv | 20.6 | 44.2 | 51.0 | -0.4 | 3.2 |
-| release.band_crossings | 34 | 30 | 28 | 38 | 30 |
-| release.czb_min_v | -0.248 | -0.228 | -0.225 | -0.217 | -0.195 |
-| catch.idle_ua (largest sample) | 3.9e-6 | 5.7e-9 | 4.5e-4 | 1.8e-8 | 9.0e-4 |
-| catch.standing_ua | 1.18 to 1.32 | 0.84 to 0.97 | 1.28 to 1.40 | 1.16 to 1.33 | 1.71 to 1.86 |
-
-The first reference was a 1/4 pfet beside the 4/4 diode. Its narrow channel carried 0.45 uA instead of a quarter unit, so the catch drew 1.46 uA at tt and 2.06 uA at ff_hot (bench `catch` at tt and ff_hot, commit ad3b9cb). At 1/8 it carries 0.21 uA at tt.
-
-## The tracking zero's node below vss
-
-On a release the track copy falls to zero and the gain stage's pull through Cz drives czb below vss. With the catch in place it fell to -0.320 V at ss_hot and -0.296 V at ff_hot (bench `release` at the five corners, commit d72124f), held by xzero conducting backwards with its drain junction forward-biased.
-
-A 5 MOhm floor in place of 10 MOhm moved czb by 7 mV only (-0.313 and -0.289 V), because czb falls with the charge the stage pulls through Cz in a few microseconds, not with the floor's current, and it cost 10 deg of the no-load margin at ff_hot (67.4 deg). We kept the 10 MOhm floor and clamped czb with a diode-connected nfet_01v8_lvt from vss instead. Its leakage at 125 C shunts the floor, so its size is a trade against the no-load margin (benches `stb` and `release` at ss_hot and ff_hot on commit d72124f with each size; the first line's margin is from commit ad3b9cb):
-
-| clamp | czb at ss_hot | czb at ff_hot | phase_margin_noload at ff_hot |
-|---|---|---|---|
-| none | -0.320 V | -0.296 V | 77.0 deg |
-| 1/1 | -0.303 V | -0.276 V | 76.8 deg |
-| 10/0.5 | -0.247 V | -0.216 V | 74.2 deg |
-| 20/0.5 | -0.225 V | -0.195 V | 71.4 deg |
-| 40/0.5 | -0.204 V | -0.173 V | 65.7 deg |
-
-We took 20/0.5 (commit 45da630). The no-load margin is 71.4 deg at ff_hot and 78.2 to 79.7 deg at the other corners (bench `stb` at the five corners, commit 30243fb).
-
-## A missing device read zero current
-
-The catch's idle bench measures the sink's current from its device probe. In the known-waveform test a probe of a device that is not in the netlist gave no error, and `meas` returned 0 A for it, so a renamed sink would have passed the idle row with zero current. The bench now copies each probe into a vector first and fails when the copy has no length, and the test covers the case.
-
-## The load sweep found a wrong point with the catch in
-
-With the catch in, the `dc` bench missed total_error and noload_error at 5 of its 100 samples, all at ss (144.5 % at ss_cold sample 19, `signoff sim signoff/ldo.toml dc` at the five corners with 20 samples, commit 30243fb). At one point of a sweep VOUT read -0.53 V with ea_out at 1.43 V and the catch off, and the points on either side were right. That point had failed its 50 Newton iterations from its neighbour, then gmin and source stepping, and ngspice's transient start settled on the wrong state. With the sink's gate tied to vss, or the copy's gate to VIN, the same sample converged at every point with no failed stepping, so the catch's high gain from ea_out to the sink current is what stalls Newton's method. It is a numerical fault, since the catch is off at every point of the sweep.
-
-Fix: the bench allows 1000 iterations for each point (`.option itl2`). At 200 two samples at ss_cold still failed. At 1000 that sample converges with no failed stepping.
-
-With 1000 iterations every sample converged at every point, with error_noload_pct at most 0.275 % (tt), 0.274 % (ss_cold), 0.270 % (ss_hot), 0.279 % (ff_cold) and 0.278 % (ff_hot) over the 20 samples of each (`signoff sim signoff/ldo.toml dc` at the five corners, commit ae5ea89).
