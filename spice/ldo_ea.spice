@@ -90,6 +90,10 @@ xcz8 cz czb sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 * four times the width against the diode cost 11 and 29 deg at ff_hot and no load.
 xtrack_diode track track vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xzero czb track vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* On a release the track copy falls to zero and the gain stage's pull through Cz drives czb below vss,
+* where xzero conducts backwards with its drain junction forward-biased. The lvt diode takes over first.
+* At 20/0.5 its leakage at 125 C costs some 6 deg of the no-load margin at ff_hot, and 40/0.5 cost 11 deg.
+xzero_clamp vss vss czb vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * 10 MOhm bounds Rz while the pass is off; 6 MOhm left 71 deg at ff_hot and no load, 10 MOhm 77 deg
 xzero_floor1 czb zero_floor1 vss sky130_fd_pr__res_high_po_0p35 l=1000
 xzero_floor2 zero_floor1 zero_floor2 vss sky130_fd_pr__res_high_po_0p35 l=1000
