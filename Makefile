@@ -36,7 +36,7 @@ test: tools layout unit
 
 # process crossings outside CI, each bench once at its nominal sample
 crossings: tools layout
-	$(SIGNOFF) sim sweeps/crossings.toml dc stb stbpkg step iq startup line testbus ea bias testblk \
+	$(SIGNOFF) sim sweeps/crossings.toml dc stb stbpkg step iq startup line testbus ea bias testblk monitor brownout reverse release \
 	  --corner xff_lv_hot_rlo,xff_lv_hot_rhi,xss_cold_rlo,xff_hv_cold_rhi,xsf_hv_hot,xfs_lv_cold,xsf_hv_cold_rlo,xfs_lv_hot_rhi \
 	  --samples 0 --out build/crossings -j 3
 

@@ -412,8 +412,8 @@ One reviewer ran cases outside the benches on the signed-off build (extracted co
      - When VIN falls to 1.0 V for 50 us the pass conducts backwards, 65 to 70 mA at 50 mA, and a fall to 0 V draws 1.2 to 2.2 A back out of the capacitor.
      - serious
      - A VIN-against-VOUT comparator and the gate pulled to VIN, with a row for the dip and the 0 V case printed.
-     - Not built yet. The supply monitor now pulls ea_out to vss below about 1.5 V, which turns the transconductor off but leaves the gate to the floor alone (N5).
-     - Open for the protection work, listed in the pending list.
+     - Row reverse_current (bench ``reverse``); the fall to 0 V printed by the same bench.
+     - Closed: a comparator of VIN against VOUT in ``ldo_buf`` and a gate pull-up on it and on hold keep the reverse current at 0.017 to 0.031 mA over the five corners (``signoff sim signoff/ldo.toml reverse`` at the five corners, commit d185155). A fall to 0 V still draws 1.3 to 2.5 A back through the pass's drain-to-well diode, printed only.
    * - C4
      - With VIN ramped in 2 ms, VOUT peaked at 1.224 V at ss_cold. With the 0.25 um pass it peaked at 1.2222 to 1.2287 V, because below about 1.36 to 1.45 V the gain stage has too little headroom to pull ea_out down while VOUT follows VIN.
      - minor
@@ -424,8 +424,8 @@ One reviewer ran cases outside the benches on the signed-off build (extracted co
      - 50 to 1 mA in 1 us lifts VOUT by 19.4 mV at ss_hot, and no row holds the peak.
      - minor
      - A release row for 50 to 1 mA and 50 to 0 mA, with an overshoot catch.
-     - Not built yet.
-     - Open for the protection work, listed in the pending list.
+     - Row overshoot_release (bench ``release``).
+     - Met: 13.1 to 19.7 mV over the five corners without a catch (bench ``release``, commit 2dde338). The re-step after a release is open (E2, G1).
    * - C6
      - At ff_hot the 0.15 um pass leaked about 110 uA with its gate at VIN, so VOUT climbed to 1.96 V at no load, and the no-load margin was -3.7 degrees at ff_cold.
      - known
@@ -470,8 +470,8 @@ One reviewer read the specification and the plan's second phase and worked its c
      - A comparator that trips at VIN equal to VOUT cannot hold the reverse current to 1 mA: with the gate at 0 V, 72 to 233 mA flows back.
      - serious
      - The comparator trips at VOUT plus about 0.1 V with hysteresis, and it and bias_ok low pull ea_out to vss and the gate to VIN.
-     - Not built yet.
-     - Open for the protection work, listed in the pending list.
+     - Row reverse_current.
+     - Closed with C3. The comparator trips 24 to 125 mV above VOUT on a 1 us fall over the corners (bench ``reverse``, commit d185155).
    * - P4
      - A fold threshold taken from vfb through a resistor moves VOUT by 120 mV for each uA.
      - minor
@@ -504,8 +504,8 @@ The light-load build changed the plan in three places: the tracking zero sits in
      - bias_ok toggled at power-up, 35 times in 11 us at ff_hot on the benches' 0.05 Ohm supply and up to 101 times with 1 Ohm, because the pair's kick on vref and the in-rush's drop in VIN exceeded the monitor's 17 to 39 mV of hysteresis.
      - serious
      - The monitor reads vref through 4 MOhm and 9.8 pF, and each edge of hold kicks that filtered reference by about 40 mV against the change for some 40 us. A level hysteresis from hold was tried first and made ngspice's operating point fail its dynamic gmin stepping at ss_hot (design notes).
-     - A scratch start-up deck with 0.05, 0.2 and 1 Ohm of supply at the five corners (design notes); rows bias_ok_holds and test_sequence_vout.
-     - Mended for 0.05 and 0.2 Ohm: bias_ok rises once at every corner (commit f0ab9f0). With 1 Ohm it still toggles 2 to 40 times, because 110 to 150 mA of in-rush drops VIN by more than the kick, and that case stays open with N1.
+     - Bench ``brownout`` (rows monitor_sag_edges and monitor_brownout_edges, the 1 Ohm cases printed); scratch start-up decks of the guard review.
+     - Closed with the level hysteresis (D1): one rise and no toggling at 0.05, 0.5 and 1 Ohm in the brown-out bench at the five corners (commit a54de75), and one rise on 2 ms ramps at ff_cold and ss_cold and on 10 and 100 us ramps at ff_cold through 1 Ohm (review G, scratch decks on the guard build).
    * - N3
      - The monitor rose at 1.471 to 1.489 V and fell at 1.450 to 1.454 V, with a threshold sigma of 8 mV over 30 samples, so its 4-sigma low end came near the band where the gain stage lacks headroom.
      - minor
@@ -516,14 +516,14 @@ The light-load build changed the plan in three places: the tracking zero sits in
      - A step from no load to 50 mA that comes 1 to 3 ms after a release from 50 mA undershoots by up to 58.5 mV at ss_cold with 200 mOhm, because only the divider discharges VOUT after the release, and ea_out sits at its bottom when the step arrives.
      - serious
      - The overshoot catch of the protection work.
-     - Not built yet.
-     - Open, listed in the pending list.
+     - Row restep_undershoot (bench ``release``).
+     - Open, listed in the pending list: 56.9 to 70.0 mV without a catch (bench ``release``, commit 2dde338). The catch met it (16.6 to 27.2 mV, commit 30243fb) but is held out (G1).
    * - N5
      - VIN falling from 1.62 to 1.0 V in 1 us at 50 mA still draws 1.56 mA (ss_hot) and 1.78 mA (ff_hot) back, because the hold only pulls ea_out down and the gate rises through the floor alone.
      - serious
      - The gate pull-up and the VIN-against-VOUT comparator of the protection work.
-     - Not built yet.
-     - Open, listed in the pending list with C3.
+     - Row reverse_current.
+     - Closed with C3.
    * - N6
      - The tracking nfet adds 115 to 182 kOhm to Rz at 1 mA (19 to 30 %) and 16 to 30 kOhm at 50 mA, where the plan asked for a few percent from 1 mA up.
      - minor
@@ -540,11 +540,149 @@ The light-load build changed the plan in three places: the tracking zero sits in
      - 3.45 ms after a release to no load VOUT still stands 7.8 to 15.8 mV high, because only the divider pulls it down.
      - minor
      - The overshoot catch of the protection work.
-     - Not built yet.
-     - Open, listed in the pending list with N4.
+     - Figure vfinal of the bench ``release``.
+     - Open with N4: VOUT stands some 15 mV high 1 ms after a release to no load (commit 2dde338).
    * - N9
      - The pending list still held the no-load items and startup_peak, which now hold.
      - minor
      - Removed.
      - The pending list, printed by CI.
      - Closed.
+
+Second review of the light-load build
+-------------------------------------
+
+A second reviewer read the netlists, benches and rows of the light-load build and simulated the cases in doubt on a copy of the landed checkout (nominal sample, drawn core).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 20 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - D1
+     - VIN from 1.62 to 1.44 V in 4 ms and back with 10 mV of 10 kHz ripple made bias_ok toggle 6 to 8 times at tt and ss_hot, because the timed hysteresis had decayed to 5 to 15 mV, and VOUT sawed between 0 and 1.2 V into 24 Ohm.
+     - serious
+     - A level hysteresis in the monitor: a third of a divider unit shorted while hold is high. No bench needed help with its operating point (design notes).
+     - Rows monitor_hysteresis, monitor_rise and monitor_fall (bench ``monitor``, 20 samples), monitor_sag_edges and monitor_brownout_edges (bench ``brownout``, 0.05 and 0.5 Ohm, 24 Ohm and 1.2 kOhm, the 1 Ohm cases printed).
+     - Closed: rising 1.471 to 1.507 V, falling 1.356 to 1.387 V, hysteresis at least 113 mV over 20 samples at the five corners (commit 650900c). No edge on the sag and one fall and one rise on the brown-out in every case, the 1 Ohm cases included (commit a54de75).
+   * - D2
+     - The least phase below crossover was taken from 1 mA up, and the dip between 0.1 and 1 mA went unprinted.
+     - minor
+     - The stability bench has light cases at 0.3 mA, and stb.phase_low_min_deg is taken over every case.
+     - Figure stb.phase_low_min_deg; the release bench's count of band crossings.
+     - Closed: 9.75 deg at 215 Hz (tt) and 9.35 deg at 186 Hz (ff_hot), both at 0.3 mA, with some 60 dB of loop gain there (bench ``stb``, commit 60d1991). Without a catch the release crosses VOUT's final band 2 to 4 times (commit 2dde338).
+   * - D3
+     - On a release at ff_hot czb fell to -0.35 V for some 150 us, held by the tracking nfet's drain junction.
+     - minor
+     - A diode-connected 20/0.5 nfet_01v8_lvt from czb to vss. A 5 MOhm floor moved czb by only 7 mV and cost 10 deg.
+     - Figure release.czb_min_v; row phase_margin_noload.
+     - Closed: the least czb is -0.21 to -0.29 V over the five corners (bench ``release``, commit 2dde338). The clamp's leakage takes some 6 deg of the no-load margin at ff_hot (71.4 deg, commit 30243fb).
+
+Review of the protection plan
+-----------------------------
+
+A reviewer read the specification, the plan's second phase and the protection work as first written, and ran short decks on a copy of the light-load build. The plan was changed for each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 20 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - E1
+     - With the monitor's falling threshold moved to 1.30 V for the brown-out, 12.2 mA flows back at ss_cold on a fall from 1.62 to 1.0 V in 1 us, because the monitor reacts 160 to 270 ns late.
+     - serious
+     - A comparator of VIN against VOUT of its own, run from VOUT, with the gate pull-up, so that the monitor is set for the brown-out alone.
+     - Row reverse_current on the hysteresis build, from 1.62 and 1.98 V at 1 and 50 mA; the delay to the pass being off printed.
+     - Closed: 0.017 to 0.031 mA with the level hysteresis in (commit d185155), and 0.018 to 0.031 mA with hold tied low so the comparator acts alone (a scratch copy of commit c00907e).
+   * - E2
+     - A catch with a VOUT comparator of its own needs 6 to 8 mV of guard, and the re-step then undershoots 45 to 53 mV.
+     - serious
+     - A catch keyed to the loop's own state (a copy of the transconductor on ea_out) and gated by hold and rev.
+     - Rows overshoot_release and restep_undershoot.
+     - Built and met (restep_undershoot 16.6 to 27.2 mV, commit 30243fb), then held out of the build for G1. Open, listed in the pending list.
+   * - E3
+     - A sense cascode with its gate on VOUT leaves the sense 27 mV of drain at 1.08 V and ss_cold.
+     - serious
+     - A regulated cascode.
+     - Not built yet.
+     - Open for the current limit, listed in the pending list.
+   * - E4
+     - A threshold equal to one pass finger's current at the limit costs 33 to 63 uA.
+     - serious
+     - The sense current divided by at least 16 before the threshold.
+     - Not built yet.
+     - Open for the current limit, listed in the pending list.
+   * - E5
+     - An in-rush held to the limit row's figure fails by construction, since the fold is highest near 1.2 V.
+     - minor
+     - The in-rush row at 1.2 times the limit.
+     - Not built yet.
+     - Open for the current limit, listed in the pending list.
+
+Review of the supply guard
+--------------------------
+
+The guard as built (the monitor's level hysteresis, the reverse comparator and gate pull-up, and the overshoot catch in a leaf of its own) changed the plan, so one reviewer who had no part in it read the specification, the plan and a description of the guard, and simulated cases on a copy of the merged build (schematic blocks, drawn core, nominal sample). Each finding below names the reviewer's run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 20 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - G1
+     - With the catch in, ngspice's operating point failed at ss_cold: the stability bench's ops failed gmin and source stepping in 19 cases and its feedback-tap case ended on a false state, 13 of 20 test-bus samples gave no value, the line bench's sweep stalled, and the model's regulator deck failed at most samples. With the sink's gate tied to vss every one converged.
+     - serious
+     - The catch is held out of the build. Bench options (noopiter, more iterations, stepping counts, shunt conductances, another solver, a nodeset on the catch's nodes) did not mend it.
+     - Benches stb, testbus, line and model at ss_cold; the pending list.
+     - Open: without the catch every row of those benches is met at ss_cold (commit 2dde338). The catch waits for a drive whose gain around VOUT is bounded.
+   * - G2
+     - The reverse guard holds its row for the row's 1 us fall only: a fall in 300 ns lets 2.4 to 7.3 mA back at ss_cold and 50 mA, and one in 100 ns 4 to 61 mA, because the comparator trips some 40 ns late there and the pull-up must lift some 20 pF.
+     - minor
+     - The datasheet states a VIN fall of at least 1 us to 1.0 V. A faster guard needs more comparator bias and a stronger pull-up.
+     - The reverse bench with its fall time shortened (review run on the guard build).
+     - Open, listed in the pending list.
+   * - G3
+     - The catch chattered after a release, 175 turn-ons at about 1 MHz at ff_hot with 0.2 Ohm, since its trip has no hysteresis.
+     - minor
+     - A switched second reference for some 2:1 of hysteresis cut it to 23 turn-ons with the same settling (review trial), or a linear drive of the sink.
+     - The catch's release runs.
+     - Open with G1.
+   * - G4
+     - The catch acts only once the pass is off, after VOUT has peaked, so it does not cut the release peak (18.96 mV at ss_hot with and without it).
+     - minor
+     - None: the release peak meets its row without the catch, and the catch serves the settling and the re-step.
+     - Row overshoot_release.
+     - Closed: 13.1 to 19.7 mV without a catch (commit 2dde338).
+   * - G5
+     - At ff_hot the monitor's thresholds over 20 samples give a mean plus 4 sigma of 1.521 V rising and 1.402 V falling, against the rows' 1.52 and 1.40 V.
+     - minor
+     - Centre both thresholds some 10 mV lower, or widen the pair.
+     - Rows monitor_rise and monitor_fall (20 samples, five corners).
+     - Open: the rows hold over their samples; the 4-sigma margin is thin, as for N7.
+   * - G6
+     - The guard's description gave the comparator's trip as 65 to 80 mV above VOUT; on a 1 us fall it trips 24 to 39 mV above at ss_cold and 116 to 125 mV above at ff_hot, as n Vt ln 16 gives at 125 C.
+     - minor
+     - The datasheet gives the measured trip. rev acts only below 1.325 V at ff_hot, under the monitor's falling threshold.
+     - Figures reverse.trip_min_mv and trip_max_mv.
+     - Closed (bench ``reverse``, commit d185155).
+   * - G7
+     - VIN falling to 0 V draws 1.3 to 2.5 A back through the pass's drain-to-well diode.
+     - minor
+     - Printed as planned; a well switch to the higher of VIN and VOUT would stop it.
+     - Figure reverse.loss_reverse_ma.
+     - Open, printed; stated in the datasheet.

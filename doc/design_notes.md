@@ -354,3 +354,13 @@ At 1 mA the pass current already falls under a tenth of its level before the tri
 - The bench first read the current in the pass drain's 20 mOhm strap, with trapezoidal integration. It gave 0.044 to 0.22 mA over the corners on commit 6e97e43, which was ringing from one time step to the next, +-0.2 mA about a mean near zero while the gate followed VIN down at ff_hot (a scratch copy of the run deck with the waveforms written out). Read at the vin pin, the peak was still 0.20 mA at ff_hot. With `.option method=gear` the peak is 0.018 to 0.031 mA. A pull-up of 4 um in place of 40 um, tried as a planted fault on the strap reading, did not fail the row, since hold takes the pass off near 1.45 V and the replica and the gate floor then lift the gate.
 
 The planted fault swaps the pull-up's drain and gate, so nothing pulls the pass gate to VIN in a dip. With the patch applied to a copy of commit c00907e the row read 0.86 mA at tt, 0.42 mA at ss_cold, 3.57 mA at ss_hot, 0.11 mA at ff_cold and 2.20 mA at ff_hot, each on the dip from 1.98 V at 50 mA, and failed at ss_hot and ff_hot (`signoff sim` at the five corners in that copy).
+
+## The overshoot catch broke the operating point
+
+The catch was built as a leaf of its own (`ldo_catch`): a 2/1 nfet on ea_out, a quarter of the buffer's transconductor, against about 0.2 uA from a copy of the bias unit, then an inverter and a nor with hold and rev driving a 40/0.5 nfet sink from VOUT. It met its rows at the five corners: overshoot_release 13.1 to 19.7 mV, restep_undershoot 16.6 to 27.2 mV, and at most 0.9 nA through the sink at no load over 20 samples (`signoff sim` of the benches release and catch, commit 30243fb). With it merged, ngspice's operating point failed at ss_cold. The stability bench's ops failed gmin and source stepping and its feedback-tap case ended on a false state, 13 of 20 test-bus samples ended on a false point after the tap was closed (VOUT at -0.31 V with 152 mA in the pass, the sink itself off), the line sweep stalled, and the model's regulator deck failed at most samples (`signoff sim` of testbus and model at the five corners, commit 1dfb30c). With the sink's gate tied to vss every bench converged. No bench option mended it: noopiter, itl1 of 1000, more gmin or source steps, rshunt, gshunt, the KLU solver, tighter pivoting and a nodeset on the catch's nodes were each tried on test-bus sample 2. The catch closes a second loop around VOUT whose gain (a current comparator, two logic stages and a 40 um sink) is far beyond the main loop's, and Newton cannot cross it while stepping.
+
+Fix: the catch is held out of the build, and the re-step row is listed as missed (56.9 to 70.0 mV, commit 2dde338). The tracking zero's clamp and the release bench stay. The next attempt drives the sink smoothly from the transconductor's copy, so that the gain around VOUT stays bounded, with a little hysteresis against the chatter the review found.
+
+## The least phase below crossover
+
+The loop's phase dips between 0.1 and 1 mA well below its crossover. With a case at 0.3 mA the least phase over every case is 9.75 deg at 215 Hz at tt and 9.35 deg at 186 Hz at ff_hot, at 0.3 mA, where the loop gain is still some 60 dB (bench `stb` at tt and ff_hot, commit 60d1991). The loop is stable, since the gain never falls to one there. The dip comes from the lag doublet, whose zero follows the load through the tracking nfet more slowly than the output pole does at these loads. A large signal that cut the gain by 60 dB would ring near 200 Hz. The release runs do not show it: without a catch VOUT crosses its final band 2 to 4 times after a release (bench `release`, commit 2dde338).
