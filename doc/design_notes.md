@@ -363,4 +363,4 @@ Fix: the catch is held out of the build, and the re-step row is listed as missed
 
 ## The least phase below crossover
 
-The loop's phase dips between 0.1 and 1 mA well below its crossover. With a case at 0.3 mA the least phase over every case is 9.75 deg at 215 Hz at tt and 9.35 deg at 186 Hz at ff_hot, at 0.3 mA, where the loop gain is still some 60 dB (bench `stb` at tt and ff_hot, commit 60d1991). The loop is stable, since the gain never falls to one there. The dip comes from the lag doublet, whose zero follows the load through the tracking nfet more slowly than the output pole does at these loads. A large signal that cut the gain by 60 dB would ring near 200 Hz. The release runs do not show it: without a catch VOUT crosses its final band 2 to 4 times after a release (bench `release`, commit 2dde338).
+The loop's phase dips between 0.1 and 1 mA well below its crossover. With a case at 0.3 mA the least phase over every case is 9.75 deg at 215 Hz at tt and 9.35 deg at 186 Hz at ff_hot, at 0.3 mA, where the loop gain is still some 60 dB (bench `stb` at tt and ff_hot, commit 60d1991). The loop is stable, since the gain never falls to one there. A large signal that cut the gain by 60 dB would ring near 200 Hz. The release runs do not show it: without a catch VOUT crosses its final band 2 to 4 times after a release (bench `release`, commit 2dde338).
