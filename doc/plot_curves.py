@@ -383,7 +383,8 @@ def plot_brownout(run, record, out):
     bottom.plot(milliseconds, data["vout"], color="tab:red", label="VOUT, 24 Ohm load")
     top.set_ylabel("V")
     bottom.set_ylabel("VOUT (V)")
-    bottom.set_xlabel("time (ms); VIN from 1.62 to 1.25 V and back, 4 ms each way, 10 mV of 10 kHz ripple, 0.05 Ohm")
+    bottom.set_xlabel(f"time (ms); VIN from {deck_params(folder)['vdd']:.3g} to 1.25 V and back, 4 ms each way, "
+                      "10 mV of 10 kHz ripple, 0.05 Ohm")
     for axis in (top, bottom):
         axis.grid(True, alpha=0.3)
         axis.legend(fontsize=8, loc="lower right")

@@ -1,10 +1,10 @@
-VIN, VOUT and bias_ok over a brown-out to 1.25 V with ripple, 24 Ohm load, 0.05 Ohm of supply
+VIN, VOUT and bias_ok over a brown-out from the corner's supply to 1.25 V with ripple, 24 Ohm load, 0.05 Ohm of supply
 .include spice/ldo_top.spice
 .include benches/pins_low.inc
 
 * SUPPLY
-* the brown-out of the brownout bench: 1.62 V to 1.25 V in 4 ms and back in 4 ms with 10 mV of 10 kHz ripple
-vvin vin_dip 0 dc 1.62 pwl(0 1.62 100u 1.62 4.1m 1.25 8.1m 1.62 8.6m 1.62)
+* the brownout bench's brown-out, from the corner's supply: down to 1.25 V in 4 ms and back in 4 ms with 10 mV of 10 kHz ripple
+vvin vin_dip 0 dc {vdd} pwl(0 {vdd} 100u {vdd} 4.1m 1.25 8.1m {vdd} 8.6m {vdd})
 vripple vin_src vin_dip dc 0 sin(0 10m 10k)
 rvin vin_src vin 0.05
 
@@ -20,7 +20,7 @@ rload vout 0 24
 
 * as in the brownout bench, Gear and a 1 us step keep VIN from ringing between time points
 .options method=gear
-.csparam okmin={0.9*1.62}
+.csparam okmin={0.9*vdd}
 
 .control
 set num_threads=1
