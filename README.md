@@ -25,7 +25,7 @@ The design's own technique is the coupled divider. The divider units and the lar
 | cell | file | contents |
 |---|---|---|
 | ldo_core | spice/ldo_core.spice | pfet_01v8_lvt input pair as separate fingers, 8 divider units, Cff |
-| ldo_ea | spice/ldo_ea.spice | tail, folded cascode with long folding sinks and degenerated lvt mirror, Rz-Cz lead-lag whose return to vss follows the load (tracking zero), the hold on ea_out |
+| ldo_ea | spice/ldo_ea.spice | tail, folded cascode with long folding sinks and degenerated lvt mirror, Rz-Cz lead-lag whose return to vss follows the load (tracking zero) with an lvt clamp on its node, the hold on ea_out |
 | ldo_buf | spice/ldo_buf.spice | nfet_01v8 transconductor into a diode-connected replica of the pass finger, a 75 kOhm gate floor, a 1/2400 copy of the pass current for the tracking zero, and the reverse guard: a common-gate comparator of VIN against vout, run from vout, whose output rev pulls ea_out to vss and, like hold, pulls the pass gate to VIN |
 | ldo_pass | spice/ldo_pass.spice | pfet_01v8 pass device, 2400 x 5/0.25 um |
 | ldo_bias | spice/ldo_bias.spice | self-biased beta multiplier, start-up, mirrors, supply monitor (VIN against vref, 1.49 V rising and 1.37 V falling), bias_ok comparator |

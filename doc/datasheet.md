@@ -31,9 +31,29 @@ The untrimmed accuracy comes from the coupled divider. The feedback divider's ei
 
 The regulator holds VOUT from no load to 50 mA. The pass device is 12 mm at 0.25 um, whose leakage at 125 C stays well under the divider's 5 uA, so VOUT sits at 1.2000 to 1.2002 V at no load over the five corners. A 75 kOhm floor from VIN to the pass gate keeps the gate pole high when the pass carries only the divider's current, and the lag network's return to ground follows the load, so the loop keeps at least 77 degrees of phase margin at 0 and 0.1 mA (`signoff sim signoff/ldo.toml iq stb --corner` at the five corners, commit f0ab9f0, extracted core). The rows from no load are in the table below.
 
+The stability rows hold with the capacitor straight on the pin and again behind 2 nH and 50 mOhm of bond and trace, with 0, 200 pF or 2 nF of capacitance on the die side (row package_phase_margin). Every unity-gain crossing up to 100 MHz is judged, and in every case the only one is the loop's own, between 25 and 555 kHz (sign-off run on commit f6673d2).
+
+## Supply guard
+
+The guard keeps the regulator from harming the core it supplies when VIN sags, browns out or falls away. It has two parts: a supply monitor with a level hysteresis in the bias block, and a comparator of VIN against VOUT with a pull-up of the pass gate in the buffer.
+
 A supply monitor holds the regulator off until VIN passes about 1.49 V, and turns it off again when VIN falls below about 1.37 V. It weighs VIN over about 2.48 against VREF, so it needs the reference to be present before VIN rises. While bias_ok is low, the test logic is held off and the gain stage's output is held at ground, so the pass is off. Over 20 mismatch samples at each of the five corners bias_ok rises at 1.471 to 1.507 V and falls at 1.356 to 1.387 V, with at least 113 mV between the two (bench `monitor`, commit 650900c). At 50 mA VOUT leaves its 1.5 % band at VIN of 1.462 to 1.492 V over the corners, where bias_ok is still high (dropout_v in the line bench, commit cdceccb). When the monitor releases, the pass charges the output capacitor for some 40 us at well over 100 mA (126 mA at tt with 0.5 Ohm of supply), which pulls VIN down through the supply's resistance. The hysteresis holds one clean edge through that: a VIN sag from 1.62 to 1.45 V and back with 10 mV of 10 kHz ripple gives no edge of bias_ok, and a brown-out to 1.25 V exactly one fall and one rise, at 0.05, 0.5 and 1 Ohm of supply with 24 Ohm and 1.2 kOhm of load at the five corners (bench `brownout`, commit cdceccb).
 
-The stability rows hold with the capacitor straight on the pin and again behind 2 nH and 50 mOhm of bond and trace, with 0, 200 pF or 2 nF of capacitance on the die side (row package_phase_margin). Every unity-gain crossing up to 100 MHz is judged, and in every case the only one is the loop's own, between 25 and 555 kHz (sign-off run on commit f6673d2).
+The monitor's figures over the corners are these (benches `monitor`, commit 650900c, and `brownout`, commit a54de75).
+
+| figure | min | max | unit | condition |
+|---|---|---|---|---|
+| bias_ok rising threshold | 1.471 | 1.507 | V | VIN, slow ramp, 20 samples at each of the five corners |
+| bias_ok falling threshold | 1.356 | 1.387 | V | the same |
+| hysteresis | 0.113 | 0.121 | V | the same |
+| bias_ok edges on a sag to 1.45 V | 0 | 0 | | 0.05, 0.5 and 1 Ohm, 24 Ohm and 1.2 kOhm |
+| bias_ok edges on a brown-out to 1.25 V | 2 | 2 | | one fall and one rise, the same cases |
+
+![VIN, bias_ok and VOUT over a brown-out to 1.25 V at tt](curves/brownout.png)
+
+The comparator weighs VIN against VOUT with a common-gate pair of 16:1 width ratio, run from VOUT itself, because VOUT holds up on its capacitor while the bias block stops as VIN falls. It trips when VIN is less than some 24 mV (ss_cold) to 125 mV (ff_hot) above VOUT on a 1 us fall. It then pulls the gain stage's output to ground and the pass gate to VIN, and hold does the same whenever bias_ok is low. It draws 0.60 to 0.84 uA from VOUT and stays quiet from 1.98 V down to 1.62 V at 50 mA. When VIN falls from 1.62 V or 1.98 V to 1.0 V in 1 us and stays there for 50 us, at most 0.031 mA flows back into the supply at 1 and 50 mA, and VOUT returns to within 0.012 % once VIN is back (row reverse_current, `signoff sim signoff/ldo.toml reverse` at the five corners, commit d185155). The guard is specified for a fall of 1 us or slower. A fall to 1.0 V in 300 ns lets up to 7.3 mA back at ss_cold and 50 mA, and one in 100 ns up to 61 mA. Below about 0.5 V of VIN the pass's drain-to-well diode conducts whatever its gate does: when VIN falls to 0 V in 1 us at 1 mA, 1.3 A (ss_cold) to 2.5 A (ff_hot) flows back at the peak and VOUT is down to 0.45 to 0.72 V 50 us later (same run).
+
+When a 50 mA load is released in 1 us, VOUT rises by 13.1 to 19.7 mV over the five corners and both ESR ends (row overshoot_release). Afterwards only the divider's 5 uA pulls VOUT down, so VOUT stands some 15 mV high 1 ms later with the loop at its bottom, and a 50 mA load that returns then undershoots by 56.9 to 70.0 mV, against the 40 mV of the load-step row (row restep_undershoot, bench `release` at the five corners, commit 2dde338). That row is listed as missed until an overshoot catch is in the build.
 
 ## Test mode
 
@@ -168,6 +188,7 @@ The input pair, the divider and Cff are drawn as one common-centroid array by `l
 
 ## Limits of this datasheet
 
-- The supply rejection at 100 kHz is 34.6 dB at ff_cold against the specification's 40 dB stretch row, set by the pass device's output conductance at 50 mA.
-- Below 1 mA the output is not regulated at 125 C and the loop's phase margin is not held, as given under the operating conditions.
+- A 50 mA load that returns within milliseconds of a release to no load undershoots by up to 70 mV, as given under the supply guard.
+- The reverse-current figure holds for a VIN fall of 1 us or slower, and a fall to 0 V draws amperes back through the pass's drain-to-well diode.
+- Nothing limits the output current yet, so a short on VOUT and the charging of the output capacitor at start-up draw several hundred mA (review C2 and N1 in the design review).
 - The gain stage, buffer, pass device, bias block, test block and logic are simulated from their schematics with estimated wire loads. Only the core is drawn.
