@@ -379,7 +379,7 @@ def plot_brownout(run, record, out):
     top.plot(milliseconds, data["ok"], color="tab:green", linewidth=1.0, label="bias_ok")
     for at, level, rising in edges:
         top.annotate(f"{'rises' if rising else 'falls'} at {level:.3f} V", (at * 1e3, level),
-                     textcoords="offset points", xytext=(-95 if rising else 6, -16), fontsize=8)
+                     textcoords="offset points", xytext=(8 if rising else -100, -16), fontsize=8)
     bottom.plot(milliseconds, data["vout"], color="tab:red", label="VOUT, 24 Ohm load")
     top.set_ylabel("V")
     bottom.set_ylabel("VOUT (V)")
