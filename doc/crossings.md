@@ -541,3 +541,28 @@ The longest and shortest delays stand 2.29 to 1 apart, and the ends are the resi
 ## What was not run
 
 The benches function, testseq, headroom, psrr and noise were not run at the crossings, and the five sign-off corners were not part of this run. No mismatch samples were run, so total_error, noload_error, testbus_fb, testbus_out, testbus_load, ea_gain and ea_offset_sigma stand here on their nominal samples alone, and the supply monitor's spread at the crossings is unknown. The diagnostic decks of earlier runs (the output tap's operating points, the and2 threshold and the gain stage's operating point) were not rerun.
+
+## The supply guard at the crossings
+
+The benches of the supply guard ran once more at the eight crossings, on commit 48a7a34 (the monitor's level hysteresis, the reverse comparator with the gate pull-up, the tracking zero's clamp, no overshoot catch). The command was the guard's part of `make crossings`:
+
+```
+signoff sim sweeps/crossings.toml monitor brownout reverse release \
+  --corner xff_lv_hot_rlo,xff_lv_hot_rhi,xss_cold_rlo,xff_hv_cold_rhi,xsf_hv_hot,xfs_lv_cold,xsf_hv_cold_rlo,xfs_lv_hot_rhi \
+  --samples 0 --out build/crossings_guard -j 4
+```
+
+It took some 11 minutes on 4 cores while other simulations shared the machine, and exited with 1 on one row, restep_undershoot, which is listed as missed at the sign-off corners too. The monitor's threshold rows are rows with samples, so with `--samples 0` they are printed at the nominal sample and compared with their limits here.
+
+| crossing | rise (V) | fall (V) | hysteresis (mV) | sag, brown-out edges off | reverse_current (mA) | trip above VOUT (mV) | overshoot_release (mV) | restep_undershoot (mV) | least czb (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| xff_lv_hot_rlo | 1.487 | 1.371 | 115.7 | 0, 0 | 0.029 | 116 to 125 | 18.7 | 61.7 | -0.210 |
+| xff_lv_hot_rhi | 1.486 | 1.370 | 115.8 | 0, 0 | 0.037 | 107 to 112 | 20.1 | 64.7 | -0.203 |
+| xss_cold_rlo | 1.490 | 1.371 | 118.8 | 0, 0 | 0.020 | 39 to 51 | 14.6 | 67.1 | -0.288 |
+| xff_hv_cold_rhi | 1.490 | 1.371 | 119.0 | 0, 0 | 0.022 | 31 to 43 | 14.3 | 60.4 | -0.276 |
+| xsf_hv_hot | 1.488 | 1.371 | 117.0 | 0, 0 | 0.028 | 116 to 125 | 17.0 | 56.3 | -0.197 |
+| xfs_lv_cold | 1.490 | 1.371 | 118.6 | 0, 0 | 0.019 | 29 to 39 | 15.8 | 70.5 | -0.287 |
+| xsf_hv_cold_rlo | 1.491 | 1.371 | 119.5 | 0, 0 | 0.020 | 49 to 60 | 12.7 | 57.6 | -0.275 |
+| xfs_lv_hot_rhi | 1.471 | 1.368 | 103.0 | 0, 0 | 0.044 | 97 to 112 | 20.3 | 66.3 | -0.244 |
+
+Every row of the guard holds at every crossing but restep_undershoot, which waits for the overshoot catch. The 1 Ohm cases of the sag and the brown-out gave no extra edge anywhere. At fs, 1.62 V, 125 C and high resistors the hysteresis is 103 mV, the least of the run and thin against the 100 mV row, because the rising threshold falls there (1.471 V) while the falling one barely moves. Every dip returned VOUT to within 0.017 % of its target.
