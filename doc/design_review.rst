@@ -673,7 +673,7 @@ The guard as built (the monitor's level hysteresis, the reverse comparator and g
      - minor
      - Centre both thresholds some 10 mV lower, or widen the pair.
      - Rows monitor_rise and monitor_fall (20 samples, five corners).
-     - Open: the rows hold over their samples; the 4-sigma margin is thin, as for N7.
+     - Open: the rows hold over their samples, but the 4-sigma margin is thin, as for N7. At the crossing of fs, 1.62 V, 125 C and high resistors the nominal hysteresis is 103 mV (note Process crossings, commit 48a7a34).
    * - G6
      - The guard's description gave the comparator's trip as 65 to 80 mV above VOUT; on a 1 us fall it trips 24 to 39 mV above at ss_cold and 116 to 125 mV above at ff_hot, as n Vt ln 16 gives at 125 C.
      - minor
