@@ -12,15 +12,14 @@ vhalf half 0 {vdd/2}
 vreference reference 0 {vref}
 rreference reference vref {rref}
 
-xdut vdut 0 vref ibn_ea ibp_load bias_ok hold ibn_rev ibn_catch ldo_bias
+xdut vdut 0 vref ibn_ea ibp_load bias_ok hold ibn_rev ldo_bias
 vea vin ea_diode 0
 xmea ibn_ea ibn_ea ea_diode ea_diode sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vload load_diode 0 0
 xmload ibp_load ibp_load load_diode load_diode sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cok bias_ok 0 5f
-* the guard's two unit currents into diodes
+* the reverse comparator's unit current into a diode
 xmrev ibn_rev ibn_rev vin vin sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmcatch ibn_catch ibn_catch vin vin sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * the gain stage's hold device on ea_out
 xhold_pull ea_hold hold 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 rea_hold vin ea_hold 1meg

@@ -5,12 +5,10 @@ gain stage and coupled core, loaded by the buffer and pass device
 * over the corners; the cascode levels and so the ea_out range move with it.
 vin vin 0 {vdd}
 vsupply vin vin_ea 0
-xbias vin 0 vref_pin ibn ibp_load bias_ok bias_hold ibn_rev ibn_catch ldo_bias
+xbias vin 0 vref_pin ibn ibp_load bias_ok bias_hold ibn_rev ldo_bias
 * the test block's reference diode on the bias block's other output
 xrefdiode ibp_load ibp_load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vibn_meter ibn_gate ibn 0
-* the catch's unit current into a diode; the reverse comparator's goes to the buffer
-xcatchdiode ibn_catch ibn_catch vin vin sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * REFERENCE
 vreference reference 0 dc {vref} ac 1

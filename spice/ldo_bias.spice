@@ -1,4 +1,4 @@
-.subckt ldo_bias vin vss vref ibn_ea ibp_load bias_ok hold ibn_rev ibn_catch
+.subckt ldo_bias vin vss vref ibn_ea ibp_load bias_ok hold ibn_rev
 
 * BETA MULTIPLIER CORE
 * 8/8 units sit in weak inversion at 1 uA, and the long channel keeps the DIBL of the 4x side small
@@ -20,9 +20,8 @@ xmea1 ibn_ea ngate vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16
 xmea2 ibn_ea ngate vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * one core unit sources 1 uA into the test block
 xmload ibp_load pgate vin vin sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* one core unit each for the reverse comparator and the overshoot catch
+* one core unit for the reverse comparator's hysteresis
 xmrev ibn_rev ngate vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmcatch ibn_catch ngate vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * START-UP
 * Three 0.42/20 devices in series give a weak pull-up on kick. Their gates sit on ngate, so they carry

@@ -7,12 +7,11 @@ error and noise model: gain stage, divider, buffer, pass and test-block leakage,
 * BLOCKS
 * Instantiated in the order of ldo_reg with no kit device ahead of them. ngspice draws each device's
 * mismatch in netlist order, so every device here draws what it draws in the regulator.
-xbias vin 0 vref ibn_ea ibp_load bias_ok bias_hold ibn_rev ibn_catch ldo_bias
+xbias vin 0 vref ibn_ea ibp_load bias_ok bias_hold ibn_rev ldo_bias
 xcore vdiv 0 vref vfb tail dref dfb ldo_core
 xea vin 0 ibn_ea bias_hold track tail dref dfb ea_out ldo_ea
 xbuf vin 0 ea_out gate track drain bias_hold ibn_rev rev ldo_buf
 xpass vin_pass gate drain ldo_pass
-xcatch vin 0 ea_out drain bias_hold rev ibn_catch ldo_catch
 xctrl vin 0 tm_fb tm_out tm_load bias_ok fb_done fb_sel fb_tap out_tap pre_tap load_on ldo_test_ctrl
 xtest vin 0 0 vsense drain vfb_test atb tm_fb tm_out tm_load fb_sel fb_done fb_tap out_tap pre_tap load_on ibp_load ldo_test
 

@@ -13,12 +13,11 @@ rtester atb 0 {rtester}
 
 * BLOCKS
 * in the order of ldo_reg, as in the block deck
-xbias vin 0 vref ibn_ea ibp_load bias_ok bias_hold ibn_rev ibn_catch ldo_bias
+xbias vin 0 vref ibn_ea ibp_load bias_ok bias_hold ibn_rev ldo_bias
 xcore vdiv 0 vref vfb tail dref dfb ldo_core
 xea vin 0 ibn_ea bias_hold track tail dref dfb ea_out ldo_ea
 xbuf vin 0 ea_out gate track drain bias_hold ibn_rev rev ldo_buf
 xpass vin_pass gate drain ldo_pass
-xcatch vin 0 ea_out drain bias_hold rev ibn_catch ldo_catch
 xctrl vin 0 tm_fb tm_out tm_load bias_ok fb_done fb_sel fb_tap out_tap pre_tap load_on ldo_test_ctrl
 xtest vin 0 0 vdiv drain vfb atb tm_fb tm_out tm_load fb_sel fb_done fb_tap out_tap pre_tap load_on ibp_load ldo_test
 rw_vin vin vin_pass 0.02
