@@ -3,7 +3,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/ldo.toml
 CONFIGS := signoff/core.toml $(CONFIG)
-TT_BENCHES := function dc stb step testbus iq startup line psrr noise ea bias testblk headroom testseq
+TT_BENCHES := function dc stb step testbus iq startup line psrr noise ea bias testblk headroom testseq monitor brownout reverse release
 
 .PHONY: sim test unit signoff tools crossings layout montecarlo datasheet
 
