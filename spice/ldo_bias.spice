@@ -63,6 +63,9 @@ xsupply_lower2 supply_lower1 supply_lower2 vss sky130_fd_pr__res_high_po_0p35 l=
 xsupply_lower3 supply_lower2 vss vss sky130_fd_pr__res_high_po_0p35 l=125
 * about 1 kOhm on, against some 115 kOhm beside it
 xsupply_short supply_lower2 hold vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The switch's gate charge kicked the divider as hold rose, which flipped the pair back for some 2 us
+* and gave a second edge on a brown-out at ss_cold. 0.5 pF on the sense node swamps the kick.
+xsupply_sense_cap supply_sense vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * vref through 4 MOhm and 9.8 pF, some 40 us
 xsupply_filter1 vref supply_filter1 vss sky130_fd_pr__res_high_po_0p35 l=1000
 xsupply_filter2 supply_filter1 supply_filter2 vss sky130_fd_pr__res_high_po_0p35 l=1000
