@@ -364,3 +364,9 @@ Fix: the catch is held out of the build, and the re-step row is listed as missed
 ## The least phase below crossover
 
 The loop's phase dips between 0.1 and 1 mA well below its crossover. With a case at 0.3 mA the least phase over every case is 9.75 deg at 215 Hz at tt and 9.35 deg at 186 Hz at ff_hot, at 0.3 mA, where the loop gain is still some 60 dB (bench `stb` at tt and ff_hot, commit 60d1991). The loop is stable, since the gain never falls to one there. A large signal that cut the gain by 60 dB would ring near 200 Hz. The release runs do not show it: without a catch VOUT crosses its final band 2 to 4 times after a release (bench `release`, commit 2dde338).
+
+## A second edge on a brown-out at ss_cold
+
+With the guard merged and no catch, the brown-out to 1.25 V at ss_cold with 0.5 and 1 Ohm of supply and 24 Ohm gave two falls and two rises of bias_ok (row monitor_brownout_edges, .ci/run on commit 8d14f69). bias_ok fell at 1.371 V, rose again 0.6 us later for some 2 us, and fell for good. As hold rose, the gate charge of the hysteresis switch (2/0.5) kicked the divider's high-impedance nodes, so the pair flipped back before the switch had settled. A 0.42/0.5 switch cured the glitch but its on-resistance at low VIN took the rising threshold down to 1.449 V and the hysteresis under 100 mV.
+
+Fix: 0.5 pF of MIM on the sense node swamps the kick. The brown-out then gives one fall at 1.371 V and one rise at 1.490 V in that case, and at the five corners every monitor and brownout row holds, with startup, bias and reverse unchanged (`signoff sim signoff/ldo.toml brownout monitor startup reverse bias` at the five corners, commit 0ac5f01).
