@@ -418,3 +418,48 @@ With the catch in, the `dc` bench missed total_error and noload_error at 5 of it
 Fix: the bench allows 1000 iterations for each point (`.option itl2`). At 200 two samples at ss_cold still failed. At 1000 that sample converges with no failed stepping.
 
 With 1000 iterations every sample converged at every point, with error_noload_pct at most 0.275 % (tt), 0.274 % (ss_cold), 0.270 % (ss_hot), 0.279 % (ff_cold) and 0.278 % (ff_hot) over the 20 samples of each (`signoff sim signoff/ldo.toml dc` at the five corners, commit ae5ea89).
+
+## The catch broke the operating point at ss_cold
+
+With the comparator drive of "The overshoot catch" the operating point failed at ss_cold. In `testbus` 13 of the 20 samples failed dynamic gmin, true gmin and source stepping once a tap was switched, and the transient start settled on a false state (VOUT at -0.31 V, 152 mA in the pass, the sink off). `stb` failed in many cases, the `line` sweep stalled and the model bench's operating point failed gmin stepping at most samples. With the sink's gate tied to vss every bench converged, and no bench option helped (iteration limits, stepping counts, shunts, KLU, tolerances, nodesets on the catch). The trip closed a second loop around VOUT, from ea_out through the sense node, the inverter and the nor to the sink, whose gain Newton's method could not cross.
+
+Fix: the catch now drives its sink linearly (commit f7d5e0d).
+
+- The reference's excess over the copy flows in a 0.5/1 nfet diode, and a chain of mirrors turns it into the sink's current: 15 times in a 7.5/1 nfet, up to some 10 times in a 50/0.5 pfet, and 160 times from a 0.5/0.5 diode to the sink. The sink's current rises smoothly from zero as the copy falls below the reference, so the second loop's gain stays bounded. The trip point does not move.
+- The pfet mirror runs from vout. With it on VIN (commit 390c62f) `testbus`, `line` and `model` converged at ss_cold, but the chain still failed the operating point of `stb` case 4 there. A chain of a tenth of the gain converged in that case, but would have sunk under 1 mA. From vout the sink is off while VOUT is low, which is also where Newton's method starts.
+- The sink went from 40/0.5 to 80/0.5, because its gate now stands near vout rather than VIN. It draws 4.6 (ss_hot) to 5.4 mA (tt) from 1.2 V with the chain at full scale (a scratch deck of the catch alone at the five corners).
+- Hold and rev pull the sense node and the sink's gate to vss, and a 0.5 MOhm bleed on the gate keeps the chain's leakage at 125 C below the sink's threshold.
+
+No hysteresis is needed, because the catch has no trip left to chatter on. On a release to no load at ff_hot with esr_hi the sink rose above 1 mA once, to 2.9 mA, and stayed under 1 mA from 47 us on, against 175 turn-ons at about 1 MHz with the comparator drive (a scratch copy of the `release` deck).
+
+Every operating point of these runs converges without a failed stepping or a transient start. At ss_cold (`signoff sim signoff/ldo.toml testbus stb line model --corner ss_cold -j 2`, commit f7d5e0d) every row is met:
+
+| figure | ss_cold |
+|---|---|
+| testbus.fb_err_mv (worst of 20 samples) | 0.130 |
+| testbus.out_err_mv (worst of 20 samples) | 0.00174 |
+| testbus.load_ma (20 samples) | 17.87 to 17.95 |
+| testbus.load_reg_mv_per_a | 2.27 |
+| line.line_reg_mv_per_v | 0.236 |
+| line.line_tran_mv | 2.29 |
+| model.total_error_pct | 0.0054 |
+| model.agree_pct (worst of 20 samples) | 0.00068 |
+
+At the five corners (`signoff sim signoff/ldo.toml release catch step stb --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`, commit f7d5e0d) every row is met as well:
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| stb.pm_deg | 79.2 | 79.3 | 79.7 | 78.3 | 78.8 |
+| stb.pm_noload_deg | 82.3 | 82.7 | 79.4 | 82.0 | 72.1 |
+| stb.pm_light_deg | 78.9 | 79.6 | 79.3 | 77.9 | 72.1 |
+| stb.pm_fbtap_deg | 76.6 | 78.2 | 76.6 | 76.6 | 74.1 |
+| step.undershoot_mv | 18.5 | 17.9 | 22.0 | 14.5 | 19.3 |
+| step.undershoot_noload_mv | 21.0 | 20.1 | 25.9 | 16.4 | 23.3 |
+| release.overshoot_mv | 16.6 | 16.3 | 19.7 | 13.1 | 17.1 |
+| release.restep_undershoot_mv | 21.5 | 21.2 | 27.2 | 16.9 | 24.1 |
+| release.restep_ea_gap_mv | 3.3 | 37.0 | 39.8 | -0.8 | -0.6 |
+| release.band_crossings | 6 | 6 | 2 | 6 | 2 |
+| catch.idle_ua (largest of 20 samples) | 7.7e-6 | 1.1e-8 | 9.2e-4 | 3.5e-8 | 1.8e-3 |
+| catch.standing_ua (20 samples) | 1.18 to 1.31 | 0.84 to 0.96 | 1.28 to 1.39 | 1.17 to 1.32 | 1.71 to 1.85 |
+
+Note that the `line` bench's dropout sweep at ss_cold still lands on false points (VOUT near -1.4 V with hold high) at a few values of VIN between 1.44 and 1.49 V, with the sink's gate tied to vss as well, so `dropout_v` there reads 1.4925 V with the catch and 1.4875 V without it. That is a matter of the supply monitor's sweep, not of the catch.
