@@ -462,4 +462,6 @@ At the five corners (`signoff sim signoff/ldo.toml release catch step stb --corn
 | catch.idle_ua (largest of 20 samples) | 7.7e-6 | 1.1e-8 | 9.2e-4 | 3.5e-8 | 1.8e-3 |
 | catch.standing_ua (20 samples) | 1.18 to 1.31 | 0.84 to 0.96 | 1.28 to 1.39 | 1.17 to 1.32 | 1.71 to 1.85 |
 
+`testbus` and `line` meet their rows at the other four corners too, with fb_err_mv at most 0.121, out_err_mv at most 0.00142, load_ma from 16.12 to 23.82 over the 80 samples, line_reg_mv_per_v at most 0.209 and line_tran_mv at most 2.15 (`signoff sim signoff/ldo.toml testbus line --corner tt,ss_hot,ff_cold,ff_hot -j 2`, commit f7d5e0d).
+
 Note that the `line` bench's dropout sweep at ss_cold still lands on false points (VOUT near -1.4 V with hold high) at a few values of VIN between 1.44 and 1.49 V, with the sink's gate tied to vss as well, so `dropout_v` there reads 1.4925 V with the catch and 1.4875 V without it. That is a matter of the supply monitor's sweep, not of the catch.
