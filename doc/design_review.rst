@@ -649,7 +649,7 @@ The guard as built (the monitor's level hysteresis, the reverse comparator and g
      - serious
      - The catch is held out of the build. Bench options (noopiter, more iterations, stepping counts, shunt conductances, another solver, a nodeset on the catch's nodes) did not mend it.
      - Benches stb, testbus, line and model at ss_cold; the pending list.
-     - Open: without the catch every row of those benches is met at ss_cold (commit 2dde338). The catch waits for a drive whose gain around VOUT is bounded.
+     - Open: without the catch every row of those benches is met at ss_cold (commit 2dde338). A catch with a smooth drive from a chain of mirrors converged in every bench run with it and met the release rows (commit f7d5e0d, design notes), and waits for the whole sign-off.
    * - G2
      - The reverse guard holds its row for the row's 1 us fall only: a fall in 300 ns lets 2.4 to 7.3 mA back at ss_cold and 50 mA, and one in 100 ns 4 to 61 mA, because the comparator trips some 40 ns late there and the pull-up must lift some 20 pF.
      - minor
@@ -661,7 +661,7 @@ The guard as built (the monitor's level hysteresis, the reverse comparator and g
      - minor
      - A switched second reference for some 2:1 of hysteresis cut it to 23 turn-ons with the same settling (review trial), or a linear drive of the sink.
      - The catch's release runs.
-     - Open with G1.
+     - Open with G1. The smooth drive of commit f7d5e0d has no trip left to chatter on, and a release crossed VOUT's band 2 to 6 times with it.
    * - G4
      - The catch acts only once the pass is off, after VOUT has peaked, so it does not cut the release peak (18.96 mV at ss_hot with and without it).
      - minor

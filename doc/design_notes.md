@@ -359,7 +359,9 @@ The planted fault swaps the pull-up's drain and gate, so nothing pulls the pass 
 
 The catch was built as a leaf of its own (`ldo_catch`): a 2/1 nfet on ea_out, a quarter of the buffer's transconductor, against about 0.2 uA from a copy of the bias unit, then an inverter and a nor with hold and rev driving a 40/0.5 nfet sink from VOUT. It met its rows at the five corners: overshoot_release 13.1 to 19.7 mV, restep_undershoot 16.6 to 27.2 mV, and at most 0.9 nA through the sink at no load over 20 samples (`signoff sim` of the benches release and catch, commit 30243fb). With it merged, ngspice's operating point failed at ss_cold. The stability bench's ops failed gmin and source stepping and its feedback-tap case ended on a false state, 13 of 20 test-bus samples ended on a false point after the tap was closed (VOUT at -0.31 V with 152 mA in the pass, the sink itself off), the line sweep stalled, and the model's regulator deck failed at most samples (`signoff sim` of testbus and model at the five corners, commit 1dfb30c). With the sink's gate tied to vss every bench converged. No bench option mended it: noopiter, itl1 of 1000, more gmin or source steps, rshunt, gshunt, the KLU solver, tighter pivoting and a nodeset on the catch's nodes were each tried on test-bus sample 2. The catch closes a second loop around VOUT whose gain (a current comparator, two logic stages and a 40 um sink) is far beyond the main loop's, and Newton cannot cross it while stepping.
 
-Fix: the catch is held out of the build, and the re-step row is listed as missed (56.9 to 70.0 mV, commit 2dde338). The tracking zero's clamp and the release bench stay. The next attempt drives the sink smoothly from the transconductor's copy, so that the gain around VOUT stays bounded, with a little hysteresis against the chatter the review found.
+Fix: the catch is held out of the build, and the re-step row is listed as missed (56.9 to 70.0 mV, commit 2dde338). The tracking zero's clamp and the release bench stay.
+
+A second attempt drives the sink smoothly (commit f7d5e0d, kept in the history but not in the build). The reference's excess over the copy flows into a small diode and three mirrors multiply it, 15 times in a 7.5/1 nfet, up to some 10 times in a 50/0.5 pfet run from VOUT, and 160 times into an 80/0.5 sink. hold and rev pull the sense node and the sink's gate to ground. Because the sink current now rises smoothly and the pfet mirror has no supply while VOUT is low, where Newton starts, every operating point converged: testbus, stb, line and model at ss_cold and testbus and line at the other corners met every row, and at the five corners phase_margin was at least 78.3 deg, phase_margin_noload at least 72.1 deg, overshoot_release at most 19.7 mV, restep_undershoot 16.9 to 27.2 mV and the sink's idle current at most 0.002 uA over 20 samples. The release crossed VOUT's band 2 to 6 times, against 28 to 38 with the comparator drive. A first version with the pfet mirror on VIN (commit 390c62f) still failed one stability case at ss_cold. The catch goes into the build once the whole sign-off has run with it.
 
 ## The least phase below crossover
 
