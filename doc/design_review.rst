@@ -575,7 +575,7 @@ A second reviewer read the netlists, benches and rows of the light-load build an
      - minor
      - The stability bench has light cases at 0.3 mA, and stb.phase_low_min_deg is taken over every case.
      - Figure stb.phase_low_min_deg; the release bench's count of band crossings.
-     - Closed: 9.75 deg at 215 Hz (tt) and 9.35 deg at 186 Hz (ff_hot), both at 0.3 mA, with some 60 dB of loop gain there (bench ``stb``, commit 60d1991). Without a catch the release crosses VOUT's final band 2 to 4 times (commit 2dde338).
+     - Closed: 9.34 to 10.1 deg over the five corners, the least at 250 Hz at ff_cold, each at 0.3 mA (.ci/run on commit 96941c6). Without a catch the release crosses VOUT's final band 2 to 4 times (commit 2dde338).
    * - D3
      - On a release at ff_hot czb fell to -0.35 V for some 150 us, held by the tracking nfet's drain junction.
      - minor

@@ -44,35 +44,35 @@ The pins, the test modes with the tester's sequence, the operating conditions, t
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a fresh clone of commit f6673d2, which ran `signoff run` on `signoff/core.toml` and then on `signoff/ldo.toml`. The commits after it change documents, device comments, the generated tables, the digits the table writer prints and one input check of the stability script. In every bench that holds the core (input pair, divider and Cff), the core is the drawn one, extracted by Magic with its wiring capacitance, and every other block is simulated from its schematic; the column netlist says which. The rows of the benches `bias` and `testblk` hold no core. The model rows come from the model's command bench, the logic rows from Icarus simulations of the RTL and of the routed netlist. The typical corner is tt (1.8 V, 27 C). The worst case is taken over tt, ss_cold, ss_hot, ff_cold and ff_hot, and over the 20 mismatch samples where the row has them. For such rows the tt column gives the worst tt sample. The verdict was SIGNOFF PASS for the core and SIGNOFF PASS for the regulator, with all four planted faults caught (the core's pair finger moved to its row end, the precharge gate wired to vss, the mirror's degeneration unit started at vin, and fb_sel without its tm_out term).
+Every figure below comes from one run of `.ci/run` on a fresh clone of commit 96941c6, which ran `signoff run` on `signoff/core.toml` and then on `signoff/ldo.toml`. The commits after it change documents, the generated tables, `make sim`'s list of benches, and the corners of the monitor's three threshold rows, which that run judged at tt alone (their 20 samples at the five corners were run by `signoff sim` on commit 0ac5f01, all met). In every bench that holds the core (input pair, divider and Cff), the core is the drawn one, extracted by Magic with its wiring capacitance, and every other block is simulated from its schematic; the column netlist says which. The rows of the benches `bias`, `monitor` and `testblk` hold no core. The model rows come from the model's command bench, the logic rows from Icarus simulations of the RTL and of the routed netlist. The typical corner is tt (1.8 V, 27 C). The worst case is taken over tt, ss_cold, ss_hot, ff_cold and ff_hot, and over the 20 mismatch samples where the row has them. For such rows the tt column gives the worst tt sample. The verdict was SIGNOFF PASS for the core and SIGNOFF OPEN for the regulator: every row is met but restep_undershoot, and four of the five planted faults were caught (the core's pair finger moved to its row end, the precharge gate wired to vss, fb_sel without its tm_out term, and the gate pull-up's drain and gate swapped). Both misses are listed in `signoff/pending`.
 
 <!-- results table: written by doc/write_tables.py from the sign-off run; do not edit by hand -->
 | row | limit | tt | worst case | netlist | status |
 |---|---|---|---|---|---|
-| function_typ | at most 1.5 % | 0.0258 % | (tt only) | extracted core | met |
-| function | at most 1.5 % | 0.0258 % | 0.0770 % (ss_hot) | extracted core | met |
-| total_error | at most 1.5 % | 0.232 % | 0.240 % (ss_cold) | extracted core | met |
-| load_reg | within 20 mV/A | 1.25 mV/A | 1.59 mV/A (ss_hot) | extracted core | met |
+| function_typ | at most 1.5 % | 0.0257 % | (tt only) | extracted core | met |
+| function | at most 1.5 % | 0.0257 % | 0.0670 % (ss_hot) | extracted core | met |
+| total_error | at most 1.5 % | 0.226 % | 0.236 % (ss_cold) | extracted core | met |
+| load_reg | within 20 mV/A | 1.26 mV/A | 1.59 mV/A (ss_hot) | extracted core | met |
 | phase_margin | at least 50 deg | 79.7 deg | 78.8 deg (ff_cold) | extracted core | met |
 | undershoot | at most 40 mV | 18.5 mV | 21.9 mV (ss_hot) | extracted core | met |
 | testbus_fb | at most 0.3 mV | 0.121 mV | 0.130 mV (ss_cold) | extracted core | met |
-| testbus_out | at most 0.3 mV | 0.00109 mV | 0.00173 mV (ss_cold) | extracted core | met |
-| iq | at most 80 uA | 32.7 uA | (tt only) | extracted core | met |
-| startup | at most 1000 us | 13.7 us | 47.5 us (ss_cold) | extracted core | met |
-| model_agreement | at most 0.2 % | 0.000426 % | 0.000504 % (ss_cold) | model | met |
+| testbus_out | at most 0.3 mV | 0.00109 mV | 0.00175 mV (ss_cold) | extracted core | met |
+| iq | at most 80 uA | 33.4 uA | (tt only) | extracted core | met |
+| startup | at most 1000 us | 15.1 us | 48.0 us (ss_cold) | extracted core | met |
+| model_agreement | at most 0.2 % | 0.000429 % | 0.000506 % (ss_cold) | model | met |
 | rtl_bench | 0 | 0 | (tt only) | logic simulation | met |
 | rtl_reset | 0 | 0 | (tt only) | logic simulation | met |
 | flow_slack_slow | at least 0 ns | 1.08 ns | (tt only) | routed logic | met |
 | flow_slack_fast | at least 0 ns | 0.360 ns | (tt only) | routed logic | met |
 | flow_route | 0 | 0 | (tt only) | routed logic | met |
-| psrr (stretch) | at least 40 dB | 54.0 dB | 46.1 dB (ss_cold) | extracted core | met |
+| psrr (stretch) | at least 40 dB | 54.1 dB | 46.0 dB (ss_cold) | extracted core | met |
 | noise (stretch) | at most 80 uVrms | 32.8 uVrms | 38.5 uVrms (ss_hot) | extracted core | met |
-| ea_offset_sigma | at most 0.7 mV | 0.504 mV | (tt only) | extracted core | met |
-| ea_gain | at least 62 dB | 79.1 dB | 72.1 dB (ss_hot) | extracted core | met |
-| bias_ok_low_before_start | at most 0.2 V | 0.0565 V | 0.0903 V (ss_cold) | schematic, no core | met |
-| bias_ok_holds | at least 0.9 | 0.996 | 0.996 (tt) | schematic, no core | met |
-| phase_margin_fb_tap | at least 50 deg | 76.7 deg | 74.3 deg (ff_hot) | extracted core | met |
-| package_phase_margin | at least 50 deg | 83.0 deg | 81.3 deg (ff_hot) | extracted core | met |
+| ea_offset_sigma | at most 0.7 mV | 0.505 mV | (tt only) | extracted core | met |
+| ea_gain | at least 62 dB | 79.9 dB | 73.3 dB (ss_hot) | extracted core | met |
+| bias_ok_low_before_start | at most 0.2 V | 0.0630 V | 0.102 V (ss_cold) | schematic, no core | met |
+| bias_ok_holds | at least 0.9 | 0.997 | 0.997 (tt) | schematic, no core | met |
+| phase_margin_fb_tap | at least 50 deg | 76.7 deg | 74.2 deg (ff_hot) | extracted core | met |
+| package_phase_margin | at least 50 deg | 83.0 deg | 81.2 deg (ff_hot) | extracted core | met |
 | testbus_load | 15 to 25 mA | 19.6 mA | 16.1 mA and 23.8 mA (ss_hot, ff_cold) | extracted core | met |
 | testbus_load_reg | within 20 mV/A | 1.86 mV/A | 2.27 mV/A (ss_cold) | extracted core | met |
 | test_tap_ron | at most 5000 Ohm | 725 Ohm | 1519 Ohm (ss_hot) | schematic, no core | met |
@@ -80,34 +80,42 @@ Every figure below comes from one run of `.ci/run` on a fresh clone of commit f6
 | test_logic_table | 0 | 0 | 0 | schematic, no core | met |
 | test_logic_levels | 0 | 0 | 0 | schematic, no core | met |
 | test_precharge_level | within 10 mV | 1.61 mV | 3.23 mV (ss_cold) | schematic, no core | met |
-| test_tap_vout | at most 18 mV | 0.374 mV | 0.568 mV (ss_hot) | extracted core | met |
+| test_tap_vout | at most 18 mV | 0.375 mV | 0.571 mV (ss_hot) | extracted core | met |
 | test_read_fb | at most 0.3 mV | 0.121 mV | 0.129 mV (ss_cold) | extracted core | met |
 | test_read_out | at most 0.3 mV | 0.000847 mV | 0.00151 mV (ss_cold) | extracted core | met |
 | test_read_load_reg | within 20 mV/A | 1.66 mV/A | 2.03 mV/A (ss_cold) | extracted core | met |
 | test_bus_leak | at most 0.3 nA | 0.00239 nA | 0.178 nA (ff_hot) | schematic, no core | met |
 | test_tap_delay | 100 to 300 us | 151 us | 115 us and 197 us (ff_cold, ss_hot) | schematic, no core | met |
-| test_meter_vout | at most 18 mV | 0.374 mV | 0.545 mV (ss_hot) | extracted core | met |
-| test_meter_read | at most 0.3 mV | 0.121 mV | 0.132 mV (ff_cold) | extracted core | met |
+| test_meter_vout | at most 18 mV | 0.375 mV | 0.549 mV (ss_hot) | extracted core | met |
+| test_meter_read | at most 0.3 mV | 0.121 mV | 0.129 mV (ss_cold) | extracted core | met |
 | test_sequence_read | at most 0.3 mV | 0.121 mV | 0.130 mV (ss_cold) | extracted core | met |
-| test_sequence_vout | at most 18 mV | 0.948 mV | 8.55 mV (ss_cold) | extracted core | met |
-| startup_peak | at most 1.218 V | 1.206 V | 1.214 V (ff_hot) | extracted core | met |
+| test_sequence_vout | at most 18 mV | 0.470 mV | 10.4 mV (ss_cold) | extracted core | met |
+| startup_peak | at most 1.218 V | 1.207 V | 1.214 V (ff_hot) | extracted core | met |
 | line_regulation | at most 5 mV/V | 0.180 mV/V | 0.236 mV/V (ss_cold) | extracted core | met |
-| line_transient | at most 18 mV | 2.27 mV | 2.41 mV (ss_cold) | extracted core | met |
-| noload_error | at most 1.5 % | 0.232 % | 0.240 % (ss_cold) | extracted core | met |
-| phase_margin_noload | at least 50 deg | 79.1 deg | 77.1 deg (ff_hot) | extracted core | met |
-| undershoot_noload | at most 40 mV | 21.0 mV | 26.0 mV (ss_hot) | extracted core | met |
-| iq_corners | at most 80 uA | 32.7 uA | 40.1 uA (ff_hot) | extracted core | met |
-| psrr_target | at least 45 dB | 54.0 dB | 46.1 dB (ss_cold) | extracted core | met |
-| model_total_error | at most 1.5 % | 0.00559 % | 0.0119 % (ff_hot) | model | met |
-| model_agreement_samples | at most 0.2 % | 0.000518 % | (tt only) | model | met |
+| line_transient | at most 18 mV | 2.19 mV | 2.33 mV (ss_cold) | extracted core | met |
+| noload_error | at most 1.5 % | 0.226 % | 0.236 % (ss_cold) | extracted core | met |
+| phase_margin_noload | at least 50 deg | 79.0 deg | 72.1 deg (ff_hot) | extracted core | met |
+| undershoot_noload | at most 40 mV | 21.0 mV | 25.9 mV (ss_hot) | extracted core | met |
+| iq_corners | at most 80 uA | 33.4 uA | 40.9 uA (ff_hot) | extracted core | met |
+| psrr_target | at least 45 dB | 54.1 dB | 46.0 dB (ss_cold) | extracted core | met |
+| model_total_error | at most 1.5 % | 0.00559 % | 0.0118 % (ff_hot) | model | met |
+| model_agreement_samples | at most 0.2 % | 0.000575 % | (tt only) | model | met |
 | flow_routed_bench | 0 | 0 | (tt only) | routed logic | met |
 | flow_routed_reset | 0 | 0 | (tt only) | routed logic | met |
+| monitor_hysteresis | at least 0.1 V | 0.117 V | (tt only) | schematic, no core | met |
+| monitor_rise | 1.3 to 1.52 V | 1.50 V | (tt only) | schematic, no core | met |
+| monitor_fall | 1.3 to 1.4 V | 1.39 V | (tt only) | schematic, no core | met |
+| monitor_sag_edges | 0 | 0 | 0 | extracted core | met |
+| monitor_brownout_edges | 0 | 0 | 0 | extracted core | met |
+| reverse_current | at most 1 mA | 0.0199 mA | 0.0310 mA (ss_hot) | extracted core | met |
+| overshoot_release | at most 40 mV | 16.6 mV | 19.7 mV (ss_hot) | extracted core | met |
+| restep_undershoot | at most 40 mV | 62.7 mV | 70.0 mV (ss_cold) | extracted core | missed, listed |
 | core_flatness (`signoff/core.toml`) | at most 8 % | 0.191 % | 6.50 % (ff_hot) | drawn core, extracted | met |
 <!-- end of results table -->
 
-The rows from ea_offset_sigma down are the project's own. The project's rows noload_error, phase_margin_noload, undershoot_noload and iq_corners carry the specified error, margin, undershoot and quiescent current down to no load at every corner, and the stretch row psrr is now met, with the project's row psrr_target at 45 dB. Outside the table, the same run prints the least phase of the loop gain below its crossover (stb.phase_low_min_deg, 10.7 degrees at 294 Hz at ff_hot, at 1 mA), so a conditionally stable loop would show.
+The rows from ea_offset_sigma down are the project's own. The rows from no load carry the specified error, margin, undershoot and quiescent current down to no load at every corner, and the stretch row psrr is met, with the project's row psrr_target at 45 dB. The supply guard's rows hold the monitor's thresholds and hysteresis, one clean edge each way through a sag and a brown-out, the reverse current on a VIN dip and the overshoot on a release. Outside the table, the same run prints the least phase of the loop gain below its crossover over every stability case (stb.phase_low_min_deg, 9.34 degrees at 250 Hz at ff_cold, at 0.3 mA), so a conditionally stable loop would show.
 
-The open items in `signoff/pending` are the project's own and stand outside the verdict: the current limit, the reverse-current path and the overshoot catch, which are not built yet, each with the cases that wait for it.
+The items in `signoff/pending` are these. The re-step after a release (restep_undershoot, 70.0 mV at ss_cold) waits for an overshoot catch: a first catch met the row but broke ngspice's operating point at ss_cold, and a second, with a smooth drive, has met it in the benches run with it but not yet in a whole sign-off (design notes). The model's planted fault is caught at three corners, but under it the faulty regulator's operating point fails at ss_cold and ss_hot, which counts as not caught. The current limit is not built yet, and the reverse guard holds for VIN falls of 1 us or slower.
 
 ## Commands
 
@@ -120,7 +128,7 @@ The tools needed besides the kit under `$PDK_ROOT` are ngspice, Magic, the klayo
 - `make montecarlo` runs the error model over 200 mismatch samples at tt outside CI and writes `build/montecarlo/errors.csv`; the datasheet records its run.
 - `make datasheet RUN=... CORE_RUN=... COMMIT=...` remakes the datasheet's curves and writes the two generated tables, this README's and the datasheet's, from a copy of a whole sign-off run's folders.
 
-They stop with a message when a tool or `PDK_ROOT` or `FLOW_HOME` is missing. The whole of `.ci/run` took 11.0 minutes on 8 cores in the run named above, of which 568 s went to the regulator's rows (the OpenROAD flow and the model bench among them) and 72 s to its three planted faults.
+They stop with a message when a tool or `PDK_ROOT` or `FLOW_HOME` is missing. The whole of `.ci/run` took 23.0 minutes on 8 cores in the run named above, of which 869 s went to the regulator's rows (the OpenROAD flow, the model bench and the reverse bench among them) and 487 s to its four planted faults.
 
 ## Layout of the project
 

@@ -39,13 +39,13 @@ The guard keeps the regulator from harming the core it supplies when VIN sags, b
 
 A supply monitor holds the regulator off until VIN passes about 1.49 V, and turns it off again when VIN falls below about 1.37 V. It weighs VIN over about 2.48 against VREF, so it needs the reference to be present before VIN rises. While bias_ok is low, the test logic is held off and the gain stage's output is held at ground, so the pass is off. Over 20 mismatch samples at each of the five corners bias_ok rises at 1.471 to 1.507 V and falls at 1.356 to 1.387 V, with at least 113 mV between the two (bench `monitor`, commit 650900c). At 50 mA VOUT leaves its 1.5 % band at VIN of 1.462 to 1.492 V over the corners, where bias_ok is still high (dropout_v in the line bench, commit cdceccb). When the monitor releases, the pass charges the output capacitor for some 40 us at well over 100 mA (126 mA at tt with 0.5 Ohm of supply), which pulls VIN down through the supply's resistance. The hysteresis holds one clean edge through that: a VIN sag from 1.62 to 1.45 V and back with 10 mV of 10 kHz ripple gives no edge of bias_ok, and a brown-out to 1.25 V exactly one fall and one rise, at 0.05, 0.5 and 1 Ohm of supply with 24 Ohm and 1.2 kOhm of load at the five corners (bench `brownout`, commit cdceccb).
 
-The monitor's figures over the corners are these (benches `monitor`, commit 650900c, and `brownout`, commit a54de75).
+The monitor's figures over the corners are these (`signoff sim signoff/ldo.toml monitor brownout` at the five corners, commit 0ac5f01).
 
 | figure | min | max | unit | condition |
 |---|---|---|---|---|
-| bias_ok rising threshold | 1.471 | 1.507 | V | VIN, slow ramp, 20 samples at each of the five corners |
-| bias_ok falling threshold | 1.356 | 1.387 | V | the same |
-| hysteresis | 0.113 | 0.121 | V | the same |
+| bias_ok rising threshold | 1.475 | 1.507 | V | VIN, slow ramp, 20 samples at each of the five corners |
+| bias_ok falling threshold | 1.358 | 1.386 | V | the same |
+| hysteresis | 0.115 | 0.121 | V | the same |
 | bias_ok edges on a sag to 1.45 V | 0 | 0 | | 0.05, 0.5 and 1 Ohm, 24 Ohm and 1.2 kOhm |
 | bias_ok edges on a brown-out to 1.25 V | 2 | 2 | | one fall and one rise, the same cases |
 
@@ -80,34 +80,34 @@ A reading taken before the feedback tap has closed returns the precharge level, 
 ## Electrical characteristics
 
 <!-- electrical table: written by doc/write_tables.py from the sign-off run; do not edit by hand -->
-Figures from `signoff run signoff/ldo.toml` on commit f6673d2 (signoff 1.6c, verdict PASS) and `signoff run signoff/core.toml` (verdict PASS). Minimum and maximum are taken over tt, ss_cold, ss_hot, ff_cold, ff_hot and the mismatch samples, and typical is tt without mismatch.
+Figures from `signoff run signoff/ldo.toml` on commit 96941c6 (signoff 1.6c, verdict OPEN) and `signoff run signoff/core.toml` (verdict PASS). Minimum and maximum are taken over tt, ss_cold, ss_hot, ff_cold, ff_hot and the mismatch samples, and typical is tt without mismatch.
 
 | parameter | min | typ | max | unit | limit | source | status |
 |---|---|---|---|---|---|---|---|
-| function_typ | 0.0258 | 0.0258 | 0.0258 | % | at most 1.5 | extracted core | met |
-| function | 0.0134 | 0.0258 | 0.0770 | % | at most 1.5 | extracted core | met |
-| total_error | 0.00578 | 0.00584 | 0.240 | % | at most 1.5 | extracted core | met |
-| load_reg | 1.10 | 1.25 | 1.59 | mV/A | within 20 | extracted core | met |
-| phase_margin | 78.8 | 79.7 | 80.2 | deg | at least 50 | extracted core | met |
+| function_typ | 0.0257 | 0.0257 | 0.0257 | % | at most 1.5 | extracted core | met |
+| function | 0.0134 | 0.0257 | 0.0670 | % | at most 1.5 | extracted core | met |
+| total_error | 0.00302 | 0.00584 | 0.236 | % | at most 1.5 | extracted core | met |
+| load_reg | 1.10 | 1.26 | 1.59 | mV/A | within 20 | extracted core | met |
+| phase_margin | 78.8 | 79.7 | 80.1 | deg | at least 50 | extracted core | met |
 | undershoot | 14.5 | 18.5 | 21.9 | mV | at most 40 | extracted core | met |
-| testbus_fb | 0.0611 | 0.121 | 0.130 | mV | at most 0.3 | extracted core | met |
-| testbus_out | 0.000810 | 0.00107 | 0.00173 | mV | at most 0.3 | extracted core | met |
-| iq | 32.7 | 32.7 | 32.7 | uA | at most 80 | extracted core | met |
-| startup | 3.50 | 13.7 | 47.5 | us | at most 1000 | extracted core | met |
-| model_agreement | 0.000359 | 0.000426 | 0.000504 | % | at most 0.2 | model | met |
+| testbus_fb | 0.0613 | 0.121 | 0.130 | mV | at most 0.3 | extracted core | met |
+| testbus_out | 0.000820 | 0.00107 | 0.00175 | mV | at most 0.3 | extracted core | met |
+| iq | 33.4 | 33.4 | 33.4 | uA | at most 80 | extracted core | met |
+| startup | 2.16 | 15.1 | 48.0 | us | at most 1000 | extracted core | met |
+| model_agreement | 0.000362 | 0.000429 | 0.000506 | % | at most 0.2 | model | met |
 | rtl_bench | 0 | 0 | 0 |  | 0 | logic simulation | met |
 | rtl_reset | 0 | 0 | 0 |  | 0 | logic simulation | met |
 | flow_slack_slow | 1.08 | 1.08 | 1.08 | ns | at least 0 | routed logic | met |
 | flow_slack_fast | 0.360 | 0.360 | 0.360 | ns | at least 0 | routed logic | met |
 | flow_route | 0 | 0 | 0 |  | 0 | routed logic | met |
-| psrr (stretch) | 46.1 | 54.0 | 55.9 | dB | at least 40 | extracted core | met |
+| psrr (stretch) | 46.0 | 54.1 | 56.1 | dB | at least 40 | extracted core | met |
 | noise (stretch) | 27.3 | 32.8 | 38.5 | uVrms | at most 80 | extracted core | met |
-| ea_offset_sigma | 0.504 | 0.504 | 0.504 | mV | at most 0.7 | extracted core | met |
-| ea_gain | 72.1 | 80.7\* | 82.0 | dB | at least 62 | extracted core | met |
-| bias_ok_low_before_start | 0.0143 | 0.0565 | 0.0903 | V | at most 0.2 | schematic | met |
-| bias_ok_holds | 0.996 | 0.996 | 0.998 |  | at least 0.9 | schematic | met |
-| phase_margin_fb_tap | 74.3 | 76.7 | 78.3 | deg | at least 50 | extracted core | met |
-| package_phase_margin | 81.3 | 83.0 | 84.4 | deg | at least 50 | extracted core | met |
+| ea_offset_sigma | 0.505 | 0.505 | 0.505 | mV | at most 0.7 | extracted core | met |
+| ea_gain | 73.3 | 81.0\* | 82.8 | dB | at least 62 | extracted core | met |
+| bias_ok_low_before_start | 0.0142 | 0.0630 | 0.102 | V | at most 0.2 | schematic | met |
+| bias_ok_holds | 0.997 | 0.997 | 0.999 |  | at least 0.9 | schematic | met |
+| phase_margin_fb_tap | 74.2 | 76.7 | 78.3 | deg | at least 50 | extracted core | met |
+| package_phase_margin | 81.2 | 83.0 | 84.4 | deg | at least 50 | extracted core | met |
 | testbus_load | 16.1 | 19.6 | 23.8 | mA | 15 to 25 | extracted core | met |
 | testbus_load_reg | 1.56 | 1.86 | 2.27 | mV/A | within 20 | extracted core | met |
 | test_tap_ron | 629 | 725 | 1519 | Ohm | at most 5000 | schematic | met |
@@ -115,28 +115,36 @@ Figures from `signoff run signoff/ldo.toml` on commit f6673d2 (signoff 1.6c, ver
 | test_logic_table | 0 | 0 | 0 |  | 0 | schematic | met |
 | test_logic_levels | 0 | 0 | 0 |  | 0 | schematic | met |
 | test_precharge_level | 1.08 | 1.61 | 3.23 | mV | within 10 | schematic | met |
-| test_tap_vout | 0.266 | 0.374 | 0.568 | mV | at most 18 | extracted core | met |
+| test_tap_vout | 0.269 | 0.375 | 0.571 | mV | at most 18 | extracted core | met |
 | test_read_fb | 0.0616 | 0.121 | 0.129 | mV | at most 0.3 | extracted core | met |
 | test_read_out | 0.000550 | 0.000847 | 0.00151 | mV | at most 0.3 | extracted core | met |
 | test_read_load_reg | 1.36 | 1.66 | 2.03 | mV/A | within 20 | extracted core | met |
 | test_bus_leak | 0.00204 | 0.00239 | 0.178 | nA | at most 0.3 | schematic | met |
 | test_tap_delay | 115 | 151 | 197 | us | 100 to 300 | schematic | met |
-| test_meter_vout | 0.282 | 0.374 | 0.545 | mV | at most 18 | extracted core | met |
-| test_meter_read | 0.0616 | 0.121 | 0.132 | mV | at most 0.3 | extracted core | met |
+| test_meter_vout | 0.269 | 0.375 | 0.549 | mV | at most 18 | extracted core | met |
+| test_meter_read | 0.0616 | 0.121 | 0.129 | mV | at most 0.3 | extracted core | met |
 | test_sequence_read | 0.0616 | 0.121 | 0.130 | mV | at most 0.3 | extracted core | met |
-| test_sequence_vout | 0.948 | 0.948 | 8.55 | mV | at most 18 | extracted core | met |
-| startup_peak | 1.201 | 1.206 | 1.214 | V | at most 1.218 | extracted core | met |
+| test_sequence_vout | 0.470 | 0.470 | 10.4 | mV | at most 18 | extracted core | met |
+| startup_peak | 1.202 | 1.207 | 1.214 | V | at most 1.218 | extracted core | met |
 | line_regulation | 0.164 | 0.180 | 0.236 | mV/V | at most 5 | extracted core | met |
-| line_transient | 2.05 | 2.27 | 2.41 | mV | at most 18 | extracted core | met |
-| noload_error | 0.00578 | 0.00653 | 0.240 | % | at most 1.5 | extracted core | met |
-| phase_margin_noload | 77.1 | 79.1 | 79.8 | deg | at least 50 | extracted core | met |
-| undershoot_noload | 16.4 | 21.0 | 26.0 | mV | at most 40 | extracted core | met |
-| iq_corners | 28.7 | 32.7 | 40.1 | uA | at most 80 | extracted core | met |
-| psrr_target | 46.1 | 54.0 | 55.9 | dB | at least 45 | extracted core | met |
-| model_total_error | 0.00315 | 0.00559 | 0.0119 | % | at most 1.5 | model | met |
-| model_agreement_samples | 0.000371 | 0.000434\* | 0.000518 | % | at most 0.2 | model | met |
+| line_transient | 1.99 | 2.19 | 2.33 | mV | at most 18 | extracted core | met |
+| noload_error | 0.00354 | 0.00652 | 0.236 | % | at most 1.5 | extracted core | met |
+| phase_margin_noload | 72.1 | 79.0 | 79.8 | deg | at least 50 | extracted core | met |
+| undershoot_noload | 16.4 | 21.0 | 25.9 | mV | at most 40 | extracted core | met |
+| iq_corners | 29.3 | 33.4 | 40.9 | uA | at most 80 | extracted core | met |
+| psrr_target | 46.0 | 54.1 | 56.1 | dB | at least 45 | extracted core | met |
+| model_total_error | 0.00323 | 0.00559 | 0.0118 | % | at most 1.5 | model | met |
+| model_agreement_samples | 0.000372 | 0.000426\* | 0.000575 | % | at most 0.2 | model | met |
 | flow_routed_bench | 0 | 0 | 0 |  | 0 | routed logic | met |
 | flow_routed_reset | 0 | 0 | 0 |  | 0 | routed logic | met |
+| monitor_hysteresis | 0.117 | 0.118\* | 0.119 | V | at least 0.1 | schematic | met |
+| monitor_rise | 1.48 | 1.49\* | 1.50 | V | 1.3 to 1.52 | schematic | met |
+| monitor_fall | 1.36 | 1.37\* | 1.39 | V | 1.3 to 1.4 | schematic | met |
+| monitor_sag_edges | 0 | 0 | 0 |  | 0 | extracted core | met |
+| monitor_brownout_edges | 0 | 0 | 0 |  | 0 | extracted core | met |
+| reverse_current | 0.0175 | 0.0199 | 0.0310 | mA | at most 1 | extracted core | met |
+| overshoot_release | 13.1 | 16.6 | 19.7 | mV | at most 40 | extracted core | met |
+| restep_undershoot | 56.9 | 62.7 | 70.0 | mV | at most 40 | extracted core | missed, listed |
 | core_flatness | 0.191 | 0.191 | 6.50 | % | at most 8 | extracted core | met |
 
 \* median of the tt mismatch samples, where the run has no nominal tt point for the bench

@@ -365,7 +365,7 @@ A second attempt drives the sink smoothly (commit f7d5e0d, kept in the history b
 
 ## The least phase below crossover
 
-The loop's phase dips between 0.1 and 1 mA well below its crossover. With a case at 0.3 mA the least phase over every case is 9.75 deg at 215 Hz at tt and 9.35 deg at 186 Hz at ff_hot, at 0.3 mA, where the loop gain is still some 60 dB (bench `stb` at tt and ff_hot, commit 60d1991). The loop is stable, since the gain never falls to one there. A large signal that cut the gain by 60 dB would ring near 200 Hz. The release runs do not show it: without a catch VOUT crosses its final band 2 to 4 times after a release (bench `release`, commit 2dde338).
+The loop's phase dips between 0.1 and 1 mA well below its crossover. With a case at 0.3 mA the least phase over every case is 9.36 deg at 186 Hz at tt and 9.34 to 10.1 deg over the five corners, the least at 250 Hz at ff_cold, each at 0.3 mA, where the loop gain is still some 60 dB (.ci/run on commit 96941c6). The loop is stable, since the gain never falls to one there. A large signal that cut the gain by 60 dB would ring near 200 Hz. The release runs do not show it: without a catch VOUT crosses its final band 2 to 4 times after a release (bench `release`, commit 2dde338).
 
 ## A second edge on a brown-out at ss_cold
 
