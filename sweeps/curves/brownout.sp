@@ -37,7 +37,5 @@ let vin = v(vin)
 let vout = v(vout)
 let ok = v(xdut.xreg.bias_ok)
 wrdata brownout.dat vin vout ok
-let vmin = vecmin(vout)
-echo "brownout_vout_min_v = $&vmin"
 .endc
 .end
